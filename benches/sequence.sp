@@ -1,0 +1,55 @@
+tsmon whole circuit: enable, wait, temperature, grounded and supply conversions in state A, then the swap
+.include ../spice/tsmon.spice
+
+.param vdd=3.3 vlogic=1.2
+.param tclk=1u
+
+* supplies through their bond wire and pad resistance
+vdda vdda_pin 0 {vdd}
+rdda vdda_pin vdda 2
+vddl vddl_pin 0 {vlogic}
+rddl vddl_pin vddl 2
+
+* host clock and enable
+vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n {tclk/2-2n} {tclk})
+rclk clk_src clk 1k
+ven enable_src 0 pwl(0 0 1.2u 0 1.202u {vlogic})
+ren enable_src enable 1k
+
+* trim code 16
+rt4 trim4 vdda 10k
+rt3 trim3 0 10k
+rt2 trim2 0 10k
+rt1 trim1 0 10k
+rt0 trim0 0 10k
+
+xtop vdda vddl 0 clk bs_d mode1_d mode0_d rst_d run_d swap_d en_d trim4 trim3 trim2 trim1 trim0 cmp tsmon
+xload_cmp cmp_seen cmp vddl 0 sg13g2_buf_2
+
+* control logic
+abridge_in [cmp enable clk] [cmp_d enable_d clk_d] bridge_in
+.model bridge_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p
+actrl [cmp_d enable_d clk_d] [paired valid state en swap run rst mode1 mode0 bs] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/control.vvp"]
+abridge_out [bs mode1 mode0 rst run swap en] [bs_d mode1_d mode0_d rst_d run_d swap_d en_d] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n
+
+* enable at 1.2 us, run rises at the 64th falling edge, conversions start at 65 us
+.meas tran vbe_l_op avg v(xtop.vbe_l) from=55u to=64u
+.meas tran vbe_r_op avg v(xtop.vbe_r) from=55u to=64u
+.meas tran idd avg i(vdda) from=65u to=193u
+.meas tran idd_ua param='-idd*1e6'
+
+* swap after the supply conversion at 448.5 us
+.meas tran side_a_before find v(xtop.xfe.xbody.pair_a) at=447u
+.meas tran side_b_before find v(xtop.xfe.xbody.pair_b) at=447u
+.meas tran side_a_after find v(xtop.xfe.xbody.pair_a) at=455u
+.meas tran side_b_after find v(xtop.xfe.xbody.pair_b) at=455u
+.meas tran dvbe_before find v(xtop.vbe_r,xtop.vbe_l) at=447u
+.meas tran dvbe_after find v(xtop.vbe_r,xtop.vbe_l) at=455u
+.meas tran swap_sides_mv param='1000*((side_b_before-side_a_before)-(side_b_after-side_a_after))/2'
+.meas tran swap_outputs_mv param='1000*(dvbe_after-dvbe_before)'
+
+.tran 10n 455u
+.save v(xtop.vbe_l) v(xtop.vbe_r) v(xtop.xfe.xbody.pair_a) v(xtop.xfe.xbody.pair_b) i(vdda) v(xtop.u1) v(xtop.u2) v(cmp)
+.end

@@ -1,0 +1,154 @@
+.subckt frontend VDDA VSS en_a swap_a trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm ibias_ota1 ibias_ota2 ibias_cmp
+xbody VDDA VSS en_a swap_a trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm ibias_ota1 ibias_ota2 ibias_cmp mirror_gate mirror_gate frontend_open
+.ends frontend
+
+* The core loop is open between amp_out and mirror_gate, and frontend joins them.
+* benches/loops_core.sp places its loop probe between these two pins.
+* Every npn13G2 runs with selft=0. Its self-heating network stalls the solver at
+* near-zero current on a slow supply ramp, and at these currents it heats by far
+* less than a millikelvin.
+.subckt frontend_open VDDA VSS en_a swap_a trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm ibias_ota1 ibias_ota2 ibias_cmp amp_out mirror_gate
+
+* control inverters
+xen_p en_n en_a VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static, minimum length
+xen_n en_n en_a VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xswap_p swap_n swap_a VDDA VDDA sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four switch gates
+xswap_n swap_n swap_a VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives four switch gates
+
+* ptat core
+xcore_pa core_a mirror_gate VDDA VDDA sg13_hv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two mirror units, long for matching
+xcore_pb core_b mirror_gate VDDA VDDA sg13_hv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two mirror units, long for matching
+xcore_qa1 core_a core_a core_amid VSS npn13G2 Nx=1 selft=0 $ unit emitter
+xcore_qa2 core_amid core_amid VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter
+xcore_r core_b core_r VSS rppd w=0.5u l=230u $ 2 ln8 kT/q over it sets 0.94 uA at 27 C
+xcore_qb1 core_r core_r core_bmid VSS npn13G2 Nx=8 selft=0 $ eight emitters
+xcore_qb2 core_bmid core_bmid VSS VSS npn13G2 Nx=8 selft=0 $ eight emitters
+
+* core amplifier
+xamp_nb ota_mirror core_b ota_tail VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, low offset
+xamp_na amp_out core_a ota_tail VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, low offset
+xamp_pm ota_mirror ota_mirror VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ density of a mirror unit
+xamp_po amp_out ota_mirror VDDA VDDA sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ density of a mirror unit
+xamp_tail ota_tail nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 20 bias units, 0.47 uA
+xamp_c amp_out VDDA cap_cmim w=26u l=26u $ 1 pF dominant pole, 85 degrees
+
+* nmos bias
+xbias_p nbias mirror_gate VDDA VDDA sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one mirror unit
+xbias_n nbias nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 20 bias units
+
+* bias outputs
+xout_ota1 ibias_ota1 nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=80 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 80 bias units, 2 uA
+xout_ota2 ibias_ota2 nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=40 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 40 bias units, 1 uA
+xout_cmp ibias_cmp nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=40 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 40 bias units, 1 uA
+
+* common mode
+* vcm is a VBE plus a ptat drop, shifted up and down again by matched nmos
+xref_p ref_top mirror_gate VDDA VDDA sg13_hv_pmos w=2u l=4u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two mirror units
+xref_n ref_top ref_top ref_mid VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a third of the follower, same density
+xref_r ref_mid ref_low VSS rppd w=0.5u l=1545u $ centres vcm at 1.4 V over the corners
+xref_q ref_low ref_low VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter
+xvcm_n VDDA ref_top vcm VSS sg13_hv_nmos w=4u l=1u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for gm, below 25 kohm out
+xvcm_sink vcm nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=120 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 120 bias units, 3 uA
+xvcm_c vcm VSS cap_cmim w=36.5u l=36.5u $ 2 pF decoupling
+
+* trim dac
+xdac_base dac_sum nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=24 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 24 units, scale 0.6
+xdac_0 dac_sum nbias trim_s0 VSS sg13_hv_nmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 unit, 2.5% step
+xdac_1 dac_sum nbias trim_s1 VSS sg13_hv_nmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2 units
+xdac_2 dac_sum nbias trim_s2 VSS sg13_hv_nmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 units
+xdac_3 dac_sum nbias trim_s3 VSS sg13_hv_nmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 8 units
+xdac_4 dac_sum nbias trim_s4 VSS sg13_hv_nmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 16 units
+xtrim_0 trim_s0 trim0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one switch a unit
+xtrim_1 trim_s1 trim1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one switch a unit
+xtrim_2 trim_s2 trim2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one switch a unit
+xtrim_3 trim_s3 trim3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one switch a unit
+xtrim_4 trim_s4 trim4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one switch a unit
+
+* cascode on 2 VBE keeps the dac drains still as pair_gate moves with the code
+xdac_cascode pair_gate core_a dac_sum VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, small drop below core_a
+
+* pair sources
+xpair_ref pair_gate pair_gate VDDA VDDA sg13_hv_pmos w=1.83u l=4u as=0.62p ad=0.62p ps=4.34u pd=4.34u $ sets 2 uA a unit at code 16, 27 C
+xunit_0 source_small pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit, long for output resistance
+xunit_1 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+xunit_2 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+xunit_3 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+xunit_4 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+xunit_5 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+
+* current steering
+xsteer_sa pair_a swap_n source_small VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low node, small drop at 2 uA
+xsteer_sb pair_b swap_a source_small VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low node, small drop at 2 uA
+xsteer_la pair_a swap_a source_large VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drop is outside the sensed path
+xsteer_lb pair_b swap_n source_large VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drop is outside the sensed path
+
+* diode pair
+xpair_a1 pair_a pair_a VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_a2 pair_a pair_a VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_a3 pair_a pair_a VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_a4 pair_a pair_a VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_b1 pair_b pair_b VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_b2 pair_b pair_b VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_b3 pair_b pair_b VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+xpair_b4 pair_b pair_b VSS VSS npn13G2 Nx=1 selft=0 $ separate instances average the area spread
+
+* output steering
+* The outputs are sensed apart from the steering switches, so no bias current
+* flows in the switch that feeds vbe_l or vbe_r.
+xsense_al vbe_l swap_n pair_a VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 3 kohm, bank settling
+xsense_bl vbe_l swap_a pair_b VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 3 kohm, bank settling
+xsense_ar vbe_r swap_a pair_a VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 3 kohm, bank settling
+xsense_br vbe_r swap_n pair_b VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 3 kohm, bank settling
+
+* disable
+xoff_gate mirror_gate en_a VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xoff_pair pair_gate en_a VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xoff_bias nbias en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xoff_vcm vcm en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a floating vcm stops the cold operating point
+xoff_ref ref_top en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follower off, not leaking into xoff_vcm
+
+* start-up latch
+* start_hold is low from the zero state, so start_kick rises with the supply and pulls
+* the mirror gates down. Current in nbias then pulls start_kick low, start_hold
+* rises through a small copy of the core current, and the latch holds the kick off
+* with no static current.
+xstart_en start_feed en_n VDDA VDDA sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series enable
+xstart_up start_kick start_hold start_feed VDDA sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, nbias sense must win
+xstart_sense start_kick nbias VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong once the core draws current
+xstart_off start_kick en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static, minimum size
+xstart_kick mirror_gate start_kick VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the gates well below threshold
+xhold_up start_hold mirror_gate VDDA VDDA sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter unit, no current once high
+xhold_down start_hold start_kick VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds start_hold low during the kick
+xhold_off start_hold en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rearms the latch while disabled
+
+* wire loads
+xwire_en en_n VSS cparasitic c=2f
+xwire_swap swap_n VSS cparasitic c=4f
+xwire_gate mirror_gate VSS cparasitic c=5f
+xwire_amp amp_out VSS cparasitic c=2f
+xwire_core_a core_a VSS cparasitic c=3f
+xwire_core_b core_b VSS cparasitic c=3f
+xwire_core_amid core_amid VSS cparasitic c=1f
+xwire_core_bmid core_bmid VSS cparasitic c=1f
+xwire_core_r core_r VSS cparasitic c=2f
+xwire_tail ota_tail VSS cparasitic c=1f
+xwire_mirror ota_mirror VSS cparasitic c=1f
+xwire_nbias nbias VSS cparasitic c=8f
+xwire_ref_top ref_top VSS cparasitic c=2f
+xwire_ref_mid ref_mid VSS cparasitic c=2f
+xwire_ref_low ref_low VSS cparasitic c=1f
+xwire_pair_gate pair_gate VSS cparasitic c=4f
+xwire_dac_sum dac_sum VSS cparasitic c=3f
+xwire_trim_s0 trim_s0 VSS cparasitic c=1f
+xwire_trim_s1 trim_s1 VSS cparasitic c=1f
+xwire_trim_s2 trim_s2 VSS cparasitic c=1f
+xwire_trim_s3 trim_s3 VSS cparasitic c=1f
+xwire_trim_s4 trim_s4 VSS cparasitic c=1f
+xwire_small source_small VSS cparasitic c=2f
+xwire_large source_large VSS cparasitic c=3f
+xwire_pair_a pair_a VSS cparasitic c=4f
+xwire_pair_b pair_b VSS cparasitic c=4f
+xwire_feed start_feed VSS cparasitic c=1f
+xwire_kick start_kick VSS cparasitic c=2f
+xwire_hold start_hold VSS cparasitic c=1f
+.ends frontend_open

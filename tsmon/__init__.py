@@ -1,0 +1,1 @@
+"""Product conversion of tsmon codes to degrees and volts."""

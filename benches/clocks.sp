@@ -34,7 +34,8 @@ xben en enin vddlbuf 0 sg13g2_buf_2
 xdut vdda vddl 0 clk bs mode1 mode0 rst run swap en ph1 ph1_b ph1a ph1a_b phci phci_b ph2s ph2s_b prst prst_b
 + pa_r pa_l pb_r pb_l pc_l pc_g pv_vb pv_g cmp_clk en_a swap_a clockgen
 
-* switch gates, the advanced lines loaded heaviest
+* clock wire and switch gates, the advanced lines loaded heaviest
+xlclk clk 0 cparasitic c=20f
 xlph1 ph1 0 cparasitic c=15f
 xlph1b ph1_b 0 cparasitic c=15f
 xlph1a ph1a 0 cparasitic c=30f
@@ -64,6 +65,13 @@ xlswapa swap_a 0 cparasitic c=30f
 .control
 set num_threads=1
 run
+
+* cost, per simulated cycle
+rusage totiter accept
+inventory
+let cycles = 10.2
+let points_per_cycle = length(time)/cycles
+echo "points_per_cycle = $&points_per_cycle"
 let vh = v(vdda)[0]/2
 let lh = v(vddl)[0]/2
 
@@ -73,9 +81,10 @@ let later = time[1,npts-1]
 let errors = 0
 let misses = 0
 
-* active-high and active-low lines
-set highs = ( ph1 ph1a phci ph2s prst pa_r pa_l pb_r pb_l pc_l pc_g pv_g )
-set lows = ( ph1_b ph1a_b phci_b ph2s_b prst_b pv_vb )
+* bottom-plate lines, active high and active low, and every line for the levels
+set highs = ( ph1 ph2s prst pa_r pa_l pb_r pb_l pc_l pc_g pv_g )
+set lows = ( ph1_b ph2s_b prst_b pv_vb )
+set levels = ( $highs ph1a phci )
 set bottom1 = ( pa_r pc_g pb_r pb_l pv_g ph1 )
 set bottom1low = ( pv_vb ph1_b )
 set bottom2 = ( pa_r pa_l pb_r pb_l pc_l pc_g pv_g )
@@ -90,6 +99,9 @@ let cmpmax = 0
 let s2max = 0
 let p1afall = 0
 let cmpfall = 0
+let azmin = 1
+let azmax = -1
+let naz = 0
 
 * falling clk edges, end of phi1
 * A mode change moves bank B or Cv in the tail of phi1, so those lines are left out of that edge.
@@ -100,12 +112,12 @@ while c lt 9
   set bottom1_now = ( $bottom1 )
   set bottom1low_now = ( $bottom1low )
   if c eq 4
-    set highs_now = ( ph1 ph1a phci ph2s prst pa_r pa_l pc_l pc_g pv_g )
+    set highs_now = ( ph1 ph2s prst pa_r pa_l pc_l pc_g pv_g )
     set bottom1_now = ( pa_r pc_g pv_g ph1 )
   end
   if c eq 6
-    set highs_now = ( ph1 ph1a phci ph2s prst pa_r pa_l pb_r pb_l pc_l pc_g )
-    set lows_now = ( ph1_b ph1a_b phci_b ph2s_b prst_b )
+    set highs_now = ( ph1 ph2s prst pa_r pa_l pb_r pb_l pc_l pc_g )
+    set lows_now = ( ph1_b ph2s_b prst_b )
     set bottom1_now = ( pa_r pc_g pb_r pb_l ph1 )
     set bottom1low_now = ( ph1_b )
   end
@@ -182,10 +194,10 @@ while c lt 9
       end
     end
   end
-  if noff lt 6
+  if noff lt 4
     let misses = misses + 1
   end
-  if non lt 5
+  if non lt 4
     let misses = misses + 1
   end
   if firston - lastoff lt gap
@@ -219,8 +231,47 @@ while c lt 9
   if tab gt ta
     let advoff = tab
   end
-  if ta - tclk gt p1afall
-    let p1afall = ta - tclk
+  if advoff - tclk gt p1afall
+    let p1afall = advoff - tclk
+  end
+
+  * phi2a start, Ci1 closes after the auto-zero has opened
+  * The cycle that ends a reset keeps Ci1 closed throughout, so it has no gap.
+  if (c ne 2) & (c ne 8)
+    let tci = -1
+    let tcib = -1
+    let level = v(phci) gt vh
+    let step = level[1,npts-1] - level[0,npts-2]
+    let hit = (step eq 1) & (later ge t0) & (later le t1)
+    let tci = vecmin(hit*later + (1 - hit)*2)
+    if tci gt 1
+      let tci = -1
+    end
+    let level = v(phci_b) gt vh
+    let step = level[1,npts-1] - level[0,npts-2]
+    let hit = (step eq -1) & (later ge t0) & (later le t1)
+    let tcib = vecmin(hit*later + (1 - hit)*2)
+    if tcib gt 1
+      let tcib = -1
+    end
+    if tci lt 0
+      let misses = misses + 1
+    end
+    if tcib lt 0
+      let misses = misses + 1
+    end
+    let advon = tci
+    if tcib lt tci
+      let advon = tcib
+    end
+    let d = advon - advoff
+    if d lt azmin
+      let azmin = d
+    end
+    if d gt azmax
+      let azmax = d
+    end
+    let naz = naz + 1
   end
   let nbp = 0
   foreach line $bottom1_now
@@ -338,7 +389,7 @@ while c lt 9
       end
     end
   end
-  if noff lt 6
+  if noff lt 4
     let misses = misses + 1
   end
   if non lt 4
@@ -400,72 +451,109 @@ while c lt 9
     let s2max = ts2b - tclk
   end
 
-  * phi2a end, Ci1 opens
-  let tci = -1
-  let tcib = -1
-  let level = v(phci) gt vh
-  let step = level[1,npts-1] - level[0,npts-2]
-  let hit = (step eq -1) & (later ge t0) & (later le t1)
-  let tci = vecmin(hit*later + (1 - hit)*2)
-  if tci gt 1
+  * phi2a end, Ci1 opens, and the auto-zero closes after it
+  * A reset cycle keeps Ci1 closed, so it is left out of the delay, the gap and the lead.
+  if (c ne 1) & (c ne 7)
     let tci = -1
-  end
-  let level = v(phci_b) gt vh
-  let step = level[1,npts-1] - level[0,npts-2]
-  let hit = (step eq 1) & (later ge t0) & (later le t1)
-  let tcib = vecmin(hit*later + (1 - hit)*2)
-  if tcib gt 1
     let tcib = -1
-  end
-  if tci lt 0
-    let misses = misses + 1
-  end
-  if tcib lt 0
-    let misses = misses + 1
-  end
-  let advoff = tci
-  if tcib gt tci
-    let advoff = tcib
-  end
-  let d = tci - tclk
-  if d lt cimin
-    let cimin = d
-  end
-  if d gt cimax
-    let cimax = d
-  end
-  let d = tcib - tclk
-  if d lt cimin
-    let cimin = d
-  end
-  if d gt cimax
-    let cimax = d
-  end
-  let cisum = cisum + tci - tclk
-  let cin = cin + 1
-  let bpoff = 1
-  let nbp = 0
-  foreach line $bottom2
-    let toff = -1
-    let level = v($line) gt vh
+    let level = v(phci) gt vh
     let step = level[1,npts-1] - level[0,npts-2]
     let hit = (step eq -1) & (later ge t0) & (later le t1)
-    let toff = vecmin(hit*later + (1 - hit)*2)
-    if toff gt 1
-      let toff = -1
+    let tci = vecmin(hit*later + (1 - hit)*2)
+    if tci gt 1
+      let tci = -1
     end
-    if toff gt 0
-      let nbp = nbp + 1
-      if toff lt bpoff
-        let bpoff = toff
+    let level = v(phci_b) gt vh
+    let step = level[1,npts-1] - level[0,npts-2]
+    let hit = (step eq 1) & (later ge t0) & (later le t1)
+    let tcib = vecmin(hit*later + (1 - hit)*2)
+    if tcib gt 1
+      let tcib = -1
+    end
+    if tci lt 0
+      let misses = misses + 1
+    end
+    if tcib lt 0
+      let misses = misses + 1
+    end
+    let advoff = tci
+    if tcib gt tci
+      let advoff = tcib
+    end
+    let d = tci - tclk
+    if d lt cimin
+      let cimin = d
+    end
+    if d gt cimax
+      let cimax = d
+    end
+    let d = tcib - tclk
+    if d lt cimin
+      let cimin = d
+    end
+    if d gt cimax
+      let cimax = d
+    end
+    let cisum = cisum + tci - tclk
+    let cin = cin + 1
+    let bpoff = 1
+    let nbp = 0
+    foreach line $bottom2
+      let toff = -1
+      let level = v($line) gt vh
+      let step = level[1,npts-1] - level[0,npts-2]
+      let hit = (step eq -1) & (later ge t0) & (later le t1)
+      let toff = vecmin(hit*later + (1 - hit)*2)
+      if toff gt 1
+        let toff = -1
+      end
+      if toff gt 0
+        let nbp = nbp + 1
+        if toff lt bpoff
+          let bpoff = toff
+        end
       end
     end
-  end
-  if nbp lt 3
-    let misses = misses + 1
-  end
-  if bpoff - advoff lt lead
-    let lead = bpoff - advoff
+    if nbp lt 3
+      let misses = misses + 1
+    end
+    if bpoff - advoff lt lead
+      let lead = bpoff - advoff
+    end
+    let ta = -1
+    let tab = -1
+    let level = v(ph1a) gt vh
+    let step = level[1,npts-1] - level[0,npts-2]
+    let hit = (step eq 1) & (later ge t0) & (later le t1)
+    let ta = vecmin(hit*later + (1 - hit)*2)
+    if ta gt 1
+      let ta = -1
+    end
+    let level = v(ph1a_b) gt vh
+    let step = level[1,npts-1] - level[0,npts-2]
+    let hit = (step eq -1) & (later ge t0) & (later le t1)
+    let tab = vecmin(hit*later + (1 - hit)*2)
+    if tab gt 1
+      let tab = -1
+    end
+    if ta lt 0
+      let misses = misses + 1
+    end
+    if tab lt 0
+      let misses = misses + 1
+    end
+    let advon = ta
+    if tab lt ta
+      let advon = tab
+    end
+    let d = advon - advoff
+    if d lt azmin
+      let azmin = d
+    end
+    if d gt azmax
+      let azmax = d
+    end
+    let naz = naz + 1
   end
 
   * cmp_clk ends with the start of phi1
@@ -535,7 +623,7 @@ while c lt 10
       let want_pc_g = p1 | (p2 & (1 - hbs))
       let want_pv_g = (p1 & (1 - hm1)) | p2
       let want_cmp_clk = hck & hrun & ($phase lt 0.7)
-      foreach line $highs
+      foreach line $levels
         let xline = -9
         meas tran xline find v($line) at=$&ts
         let misses = misses + (xline lt -8)
@@ -597,6 +685,9 @@ meas tran idda avg i(vdda) from=2u to=9u
 meas tran iddl avg i(vddl) from=2u to=9u
 let misses = misses + (idda gt 0) + (iddl gt 0)
 
+let misses = misses + (naz lt 10)
+let az_gap_min_ns = azmin*1e9
+let az_gap_max_ns = azmax*1e9
 let gap_ns = gap*1e9
 let lead_ns = lead*1e9
 let ci_delay_ns = cisum/cin*1e9
@@ -613,6 +704,8 @@ echo "lead_ns = $&lead_ns"
 echo "ci_delay_ns = $&ci_delay_ns"
 echo "ci_delay_min_ns = $&ci_delay_min_ns"
 echo "ci_delay_max_ns = $&ci_delay_max_ns"
+echo "az_gap_min_ns = $&az_gap_min_ns"
+echo "az_gap_max_ns = $&az_gap_max_ns"
 echo "cmp_clk_ns = $&cmp_clk_ns"
 echo "ph2s_fall_ns = $&ph2s_fall_ns"
 echo "ph1a_fall_ns = $&ph1a_fall_ns"

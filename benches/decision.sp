@@ -1,24 +1,46 @@
-comparator decision time, polarity and kickback
+comparator decision time, polarity over the input range, and kickback
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* cmp_clk as the clock generator drives it
+* common mode as the front end sets it, 1.32 V at 3.0 V and 1.48 V at 3.6 V
+.param vcmv = {1.4 + (vdd - 3.3)*0.8/3}
+
+* cmp_clk as the clock generator drives it, one decision a microsecond from 0.3 us
 vclk clksrc 0 pulse(0 {vdd} 0.3u 1n 1n 200n 1u)
 rclk clksrc cmp_clk 1k
 
-* inputs change while the latch is in reset, one decision a microsecond
-* first a plain negative, then +1 mV and -1 mV at the centre and at u1 - vcm = 0.1 V,
-* then sums of 0.1 V with u1 - vcm at -0.5, 0.5, 0.6 and -0.6 V, then u2 at its limits
-vu1 u1src 0 pwl(0.00u 1.3500 0.80u 1.3500 0.81u 1.4010 1.80u 1.4010 1.81u 1.3990 2.80u 1.3990 2.81u 1.5010 3.80u 1.5010 3.81u 1.4990 4.80u 1.4990 4.81u 0.9000 5.80u 0.9000 5.81u 1.9000 6.80u 1.9000 6.81u 2.0000 7.80u 2.0000 7.81u 0.8000 9.80u 0.8000 9.81u 2.0000)
-vu2 u2src 0 pwl(0.00u 1.4000 2.80u 1.4000 2.81u 1.3000 4.80u 1.3000 4.81u 2.0000 5.80u 2.0000 5.81u 0.8000 6.80u 0.8000 6.81u 0.9000 7.80u 0.9000 7.81u 1.9000 8.80u 1.9000 8.81u 2.5000 9.80u 2.5000 9.81u 0.5000)
-vvcm vcmsrc 0 1.4
+* inputs as offsets from vcm
+* u1 returns to vcm while the first integrator auto-zeroes (from the falling cmp_clk) and settles in phi2, and u2 moves in phi1.
+* decisions alternate in sign, so every decision toggles cmp against the held state.
+* the sums are -0.2 V, then +-2 mV and +-1 mV at the centre, +-2 mV with u1 at +-0.35 V, +-2 mV with u2 at +-0.5 V,
+* and last u1 and u2 each at vcm + 0.6 V and vcm - 0.45 V.
+vu1rest u1rest 0 {vcmv}
+vu2rest u2rest 0 {vcmv}
+vu1 u1src u1rest pwl(0.00u 0.000 0.50u 0.000 0.51u 0.000 0.82u 0.000 0.83u 0.000 1.50u 0.000
++ 1.51u 0.000 1.82u 0.000 1.83u 0.000 2.50u 0.000 2.51u 0.000 2.82u 0.000
++ 2.83u 0.001 3.50u 0.001 3.51u 0.000 3.82u 0.000 3.83u -0.001 4.50u -0.001
++ 4.51u 0.000 4.82u 0.000 4.83u 0.350 5.50u 0.350 5.51u 0.000 5.82u 0.000
++ 5.83u 0.350 6.50u 0.350 6.51u 0.000 6.82u 0.000 6.83u -0.350 7.50u -0.350
++ 7.51u 0.000 7.82u 0.000 7.83u -0.350 8.50u -0.350 8.51u 0.000 8.82u 0.000
++ 8.83u -0.498 9.50u -0.498 9.51u 0.000 9.82u 0.000 9.83u -0.502 10.50u -0.502
++ 10.51u 0.000 10.82u 0.000 10.83u 0.502 11.50u 0.502 11.51u 0.000 11.82u 0.000
++ 11.83u 0.498 12.50u 0.498 12.51u 0.000 12.82u 0.000 12.83u 0.600 13.50u 0.600
++ 13.51u 0.000 13.82u 0.000 13.83u -0.450 14.50u -0.450 14.51u 0.000 14.82u 0.000
++ 14.83u -0.450 15.50u -0.450 15.51u 0.000 15.82u 0.000 15.83u 0.448)
+vu2 u2src u2rest pwl(0.00u -0.200 0.60u -0.200 0.61u 0.002 1.60u 0.002 1.61u -0.002 2.60u -0.002
++ 2.61u 0.000 3.60u 0.000 3.61u 0.000 4.60u 0.000 4.61u -0.348 5.60u -0.348
++ 5.61u -0.352 6.60u -0.352 6.61u 0.352 7.60u 0.352 7.61u 0.348 8.60u 0.348
++ 8.61u 0.500 9.60u 0.500 9.61u 0.500 10.60u 0.500 10.61u -0.500 11.60u -0.500
++ 11.61u -0.500 12.60u -0.500 12.61u -0.450 13.60u -0.450 13.61u 0.448 14.60u 0.448
++ 14.61u 0.600 15.60u 0.600 15.61u -0.450)
+vvcm vcmsrc 0 {vcmv}
 ru1 u1src u1 10k
 ru2 u2src u2 10k
 rvcm vcmsrc vcm 10k
 ibias ib 0 1u
 
-* loop-filter outputs and the decoupled common mode, vcm carries two gates
+* loop-filter outputs and the decoupled common mode
 xcu1 u1 0 cap_cmim w=25.8u l=25.8u
 xcu2 u2 0 cap_cmim w=25.8u l=25.8u
 xcvcm vcm 0 cap_cmim w=36.5u l=36.5u
@@ -29,111 +51,106 @@ xdut vdda vddl 0 u1 u2 vcm ib cmp_clk cmp comparator
 xload cmpbuf cmp vddl 0 sg13g2_buf_2
 xwcmp cmp 0 cparasitic c=5f
 
-.tran 5n 11u
-.save v(cmp_clk) v(cmp) v(u1) v(u2) v(vcm) v(vdda) v(vddl) i(vdda) i(vu1) i(vu2) i(vvcm)
+.tran 5n 17.4u
+.save v(cmp_clk) v(cmp) v(vdda) v(vddl) i(vdda) i(vu1) i(vu2) i(vvcm)
 
 .control
 set num_threads=1
 run
 let vh = v(vdda)[0]/2
 let lh = v(vddl)[0]/2
-let npts = length(time)
-let later = time[1,npts-1]
-let sign = vector(11)
-let sign[0] = -1
-let sign[1] = 1
-let sign[2] = -1
-let sign[3] = 1
-let sign[4] = -1
-let sign[5] = 1
-let sign[6] = -1
-let sign[7] = 1
-let sign[8] = -1
-let sign[9] = 1
-let sign[10] = -1
+let count = 17
 let errors = 0
-let misses = 0
-let pos = 0
-let neg = 0
+let failures = 0
+let worst = 0
 let kick = 0
 let kickv = 0
 
 let j = 0
-while j lt 11
+while j lt count
   let t0 = j*1e-6 + 0.2e-6
-  let t1 = t0 + 0.6e-6
+  let t1 = t0 + 0.2e-6
   let tclk = -1
   meas tran tclk when v(cmp_clk)=$&vh rise=1 from=$&t0 to=$&t1
-  let misses = misses + (tclk lt 0)
+  let bad = tclk lt 0
 
-  * polarity just before the next decision
-  let ts = j*1e-6 + 0.9e-6
+  * polarity just before the next decision, odd decisions are positive
+  let ts = j*1e-6 + 1.25e-6
   let level = -9
   meas tran level find v(cmp) at=$&ts
-  let misses = misses + (level lt -8)
+  let bad = bad + (level lt -8)
+  let want = 2*(j - 2*floor(j/2)) - 1
   let got = 2*(level gt lh) - 1
-  if got ne sign[j]
+  if got ne want
     let errors = errors + 1
   end
 
-  * time to a valid cmp, every decision toggles it
-  if j gt 0
+  * the first decision starts from an unknown held state, so it is timed only from the second on
+  if bad eq 0 & j gt 0
+    * time to cmp crossing VDDL/2, every decision toggles it
     let tend = tclk + 500e-9
-    let level = v(cmp) gt lh
-    let step = abs(level[1,npts-1] - level[0,npts-2])
-    let hit = (step eq 1) & (later ge tclk) & (later le tend)
-    let tcmp = vecmin(hit*later + (1 - hit)*2)
-    let d = 0
-    if tcmp lt 1
+    let tcmp = -1
+    meas tran tcmp when v(cmp)=$&lh cross=1 from=$&tclk to=$&tend
+    if tcmp lt 0
+      let bad = bad + 1
+    else
       let d = tcmp - tclk
-    else
-      let misses = misses + 1
-    end
-    if sign[j] gt 0
-      if d gt pos
-        let pos = d
-      end
-    else
-      if d gt neg
-        let neg = d
+      if d gt worst
+        let worst = d
       end
     end
 
-    * charge drawn through the source resistors during the decision
+    * charge drawn through the source resistors while the latch decides
     let ka = tclk - 2e-9
     let kb = tclk + 150e-9
     let q1 = 1
+    let q2 = 1
     let qv = 1
     meas tran q1 integ i(vu1) from=$&ka to=$&kb
+    meas tran q2 integ i(vu2) from=$&ka to=$&kb
     meas tran qv integ i(vvcm) from=$&ka to=$&kb
-    let misses = misses + (q1 eq 1) + (qv eq 1)
-    if abs(q1) gt kick
-      let kick = abs(q1)
-    end
-    if abs(qv) gt kickv
-      let kickv = abs(qv)
+    let bad = bad + (q1 eq 1) + (q2 eq 1) + (qv eq 1)
+    let kick = max(kick, max(abs(q1), abs(q2)))
+    let kickv = max(kickv, abs(qv))
+  end
+
+  * a decision that could not be measured counts as wrong
+  if bad gt 0
+    let failures = failures + 1
+    if got eq want
+      let errors = errors + 1
     end
   end
   let j = j + 1
 end
 
-let idda = 1
-meas tran idda avg i(vdda) from=1u to=11u
-let misses = misses + (idda gt 0)
+* cmp must toggle exactly once a decision after the first, with no glitch in between
+let above = v(cmp) gt lh
+let npts = length(time)
+let step = abs(above[1,npts-1] - above[0,npts-2])
+let late = time[1,npts-1] gt 1e-6
+let toggles = floor(mean(step*late)*(npts - 1) + 0.5)
+let glitches = toggles - (count - 1)
 
-let decision_pos_ns = pos*1e9
-let decision_neg_ns = neg*1e9
-let decision_ns = max(pos, neg)*1e9
+let idda = 1
+meas tran idda avg i(vdda) from=1u to=17.3u
+if idda gt 0
+  let failures = failures + 1
+end
+
+let decision_ns = worst*1e9
+if failures gt 0
+  let decision_ns = 1000
+end
 let kick_fc = kick*1e15
 let kick_vcm_fc = kickv*1e15
 let idd_ua = -idda*1e6
-echo "decision_ns = $&decision_ns"
-echo "decision_pos_ns = $&decision_pos_ns"
-echo "decision_neg_ns = $&decision_neg_ns"
 echo "polarity_errors = $&errors"
+echo "decision_ns = $&decision_ns"
 echo "kick_fc = $&kick_fc"
 echo "kick_vcm_fc = $&kick_vcm_fc"
 echo "idd_ua = $&idd_ua"
-echo "untoggled_decisions = $&misses"
+echo "cmp_glitches = $&glitches"
+echo "failed_measures = $&failures"
 .endc
 .end

@@ -4,16 +4,18 @@ tsmon whole circuit: enable, wait, temperature, grounded and supply conversions 
 .param vdd=3.3 vlogic=1.2
 .param tclk=1u
 
-* supplies through their bond wire and pad resistance
-vdda vdda_pin 0 {vdd}
+* supplies ramp up from zero through their bond wire and pad resistance
+* The run starts from the all-zero state, as at power-up, because the operating
+* point of the whole circuit with its latches and the disabled core fails to converge.
+vdda vdda_pin 0 pwl(0 0 1u {vdd})
 rdda vdda_pin vdda 2
-vddl vddl_pin 0 {vlogic}
+vddl vddl_pin 0 pwl(0 0 1u {vlogic})
 rddl vddl_pin vddl 2
 
 * host clock and enable
 vclk clk_src 0 pulse(0 {vlogic} 0 2n 2n {tclk/2-2n} {tclk})
 rclk clk_src clk 1k
-ven enable_src 0 pwl(0 0 1.2u 0 1.202u {vlogic})
+ven enable_src 0 pwl(0 0 2.2u 0 2.202u {vlogic})
 ren enable_src enable 1k
 
 * trim code 16
@@ -34,22 +36,22 @@ actrl [cmp_d enable_d clk_d] [paired valid state en swap run rst mode1 mode0 bs]
 abridge_out [bs mode1 mode0 rst run swap en] [bs_d mode1_d mode0_d rst_d run_d swap_d en_d] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n
 
-* enable at 1.2 us, run rises at the 64th falling edge, conversions start at 65 us
-.meas tran vbe_l_op avg v(xtop.vbe_l) from=55u to=64u
-.meas tran vbe_r_op avg v(xtop.vbe_r) from=55u to=64u
-.meas tran idd avg i(vdda) from=65u to=193u
+* enable at 2.2 us, run rises at the 64th falling edge, conversions start at 66 us
+.meas tran vbe_l_op avg v(xtop.vbe_l) from=56u to=65u
+.meas tran vbe_r_op avg v(xtop.vbe_r) from=56u to=65u
+.meas tran idd avg i(vdda) from=66u to=194u
 .meas tran idd_ua param='-idd*1e6'
 
-* swap after the supply conversion at 448.5 us
-.meas tran side_a_before find v(xtop.xfe.xbody.pair_a) at=447u
-.meas tran side_b_before find v(xtop.xfe.xbody.pair_b) at=447u
-.meas tran side_a_after find v(xtop.xfe.xbody.pair_a) at=455u
-.meas tran side_b_after find v(xtop.xfe.xbody.pair_b) at=455u
-.meas tran dvbe_before find v(xtop.vbe_r,xtop.vbe_l) at=447u
-.meas tran dvbe_after find v(xtop.vbe_r,xtop.vbe_l) at=455u
+* swap after the supply conversion at 449.5 us
+.meas tran side_a_before find v(xtop.xfe.xbody.pair_a) at=448u
+.meas tran side_b_before find v(xtop.xfe.xbody.pair_b) at=448u
+.meas tran side_a_after find v(xtop.xfe.xbody.pair_a) at=456u
+.meas tran side_b_after find v(xtop.xfe.xbody.pair_b) at=456u
+.meas tran dvbe_before find v(xtop.vbe_r,xtop.vbe_l) at=448u
+.meas tran dvbe_after find v(xtop.vbe_r,xtop.vbe_l) at=456u
 .meas tran swap_sides_mv param='1000*((side_b_before-side_a_before)-(side_b_after-side_a_after))/2'
 .meas tran swap_outputs_mv param='1000*(dvbe_after-dvbe_before)'
 
-.tran 10n 455u
+.tran 10n 457u uic
 .save v(xtop.vbe_l) v(xtop.vbe_r) v(xtop.xfe.xbody.pair_a) v(xtop.xfe.xbody.pair_b) i(vdda) v(xtop.u1) v(xtop.u2) v(cmp)
 .end

@@ -72,7 +72,7 @@ The sampling capacitor is 4 Cu and Ci2 is 8 Cu, so a2 = 0.5.
 | cmp_clk | in | VDDA level, evaluates on the rising edge, resets while low |
 | cmp | out | VDDL level, 1 when (u1 − vcm) + (u2 − vcm) > 0, held until the next decision |
 
-With a1 = 0.25 and a2 = 0.5, the weights k1 = 2/a1 and k2 = 1/(a1·a2) are equal, so both input pairs are the same size.
+With a1 = 0.25 and a2 = 0.5, the weights k1 = 2/a1 and k2 = 1/(a1·a2) are equal, so both input pairs are the same size. The sum is formed in a continuous-time differential-difference preamplifier (two equal PMOS pairs, each device on its own 0.5 µA tail, into one shared load), because two pairs inside the StrongARM latch turn on at different moments when their common modes differ. A StrongARM latch follows, and a set/reset latch on VDDL holds the decision.
 
 ### clockgen
 

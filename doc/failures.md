@@ -22,6 +22,54 @@ With a 2 µA follower, vcm had 23.4 kΩ and a 50 ns time constant at ss_cold. Th
 ### First-cut currents 11% high
 The core's effective ideality and the mirror drain voltages raised every current. The core rppd was lengthened from 206 µm to 230 µm.
 
+## Integrators
+
+### Low OTA gain
+The first cascode bias left the fold nodes at 0.25 V, so the current sinks ran near triode (gm/gds of 15) and the gain was 70 dB. A weaker bias diode (W 0.3 µm, L 12 µm at 0.5 µA) lifts the fold nodes to 0.45 to 0.5 V and gives 79.6 dB.
+
+### Phase margin of integrator2
+Its holding loop is close to unity feedback into about 20 fF, which gave 46° at 84 MHz. A 97 fF cap_cmim on the output brought it to about 80°.
+
+### Charge of the integrator2 switches
+NMOS-only switches at vcm put about 1 fC a cycle on Ci2 and moved u2 by 27 mV a cycle at ff_hot. PMOS partners of twice the width bring this to about 10 mV.
+
+### Loop probes that shared sources
+Copies of the loop in one bench that shared vcm, u1 or phase lines picked up the injection of another copy and showed wrong margins. Each copy now has its own sources, and the phase is taken relative to its value at 100 Hz.
+
+### Settling of integrator1 not within 100 ns
+u1 reaches 1e-4 of a full step 254 to 402 ns after the start of φ2, and 106 to 125 ns after the kick of the comparator edge. The time constant is about C_in/gm (1.2 pF over 90 µS), and u1 follows vcm with a gain of 1/β. The phase timing keeps Ci1 in the loop for 105 to 195 ns after the comparator edge, so the margin is thin. A stiffer vcm is the nearest fix, and it is still open.
+
+### Open-loop gaps of integrator1
+With the first phase timing, the OTA of integrator1 had no feedback for 20 to 40 ns between φ1a and φ2a, and u1 swung to 2.7 to 3.4 V in every gap. Its recovery cost settling time and many small time steps. The auto-zero switch now closes 2 to 10 ns after Ci1 opens, and Ci1 joins 2 to 10 ns after the auto-zero switch opens. Ci1 floats in between, so its charge does not depend on that timing.
+
+## Comparator
+
+### Decision error off the centre
+The first cut summed u1 and u2 in two NMOS pairs inside the StrongARM latch. The pairs turned on at different moments when their common modes differed, so the sum was wrong by up to 0.1 V, and at ss_cold the u2 pair cut off near 0.5 V. A differential-difference preamplifier with two equal PMOS pairs, each device on its own tail, now forms the sum in one shared load before the latch.
+
+### Load resistors to VSS
+With 1 MΩ rhigh loads to VSS, the preamplifier output followed rhigh over the corners from 0.73 V to 1.64 V and left the input PMOS no headroom at ss_cold. NMOS loads whose gates sit at the midpoint of two resistors across the outputs hold the level at one VGS.
+
+### Slow settling with 2 MΩ loads
+The capacitance of a 676 µm rhigh gave a 75 ns output time constant, and a decision after the φ1 step of u1 still held 2 mV of the previous sum. Loads of 1 MΩ settle to 0.01 mV within 100 ns.
+
+### Tail knee at ss_cold
+With W 2 µm, L 4 µm tails the pair sources rose near the tail knee at 3.0 V and left a common-mode dependent error of 0.8 mV. Tails of W 8 µm, L 8 µm cut it to 0.5 mV.
+
+### The latch repeated its last decision
+The hold latch loaded the StrongARM nodes unevenly with its stored state, which shifted the threshold by 20 mV or more. Buffer inverters and a set/reset latch with weak keepers removed the effect.
+
+## Clock generator
+
+### φ2a too late
+The gate that reads the slow RC node switches near 0.6·VDDL, and the node never fully charged, so φ2a fell 235 ns after the clk edge at tt. The resistor was lowered from 137 kΩ to 73 kΩ.
+
+### Level shifters too slow at ss_cold
+Shifter PMOS of 0.3/0.8 µm were nearly as strong as an NMOS driven from 1.08 V, and the gap went to −1.2 ns at ss_cold. Longer PMOS (0.3/2 µm) and a stronger discharge of the delay node fixed it.
+
+### Reset race
+rst changes just after the falling clk edge while φ1 is still high, which gave a short extra prst pulse. The reset term is gated by clk.
+
 ## Control logic in ngspice
 
 ### Outputs past 32 bits were misplaced

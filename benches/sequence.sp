@@ -2,6 +2,11 @@ tsmon whole circuit: enable, wait, temperature, grounded and supply conversions 
 .include ../spice/tsmon.spice
 
 .param vdd=3.3 vlogic=1.2
+
+* The whole circuit runs 450 cycles, so the time-step control is relaxed here
+* alone. reltol=5e-4 moved u1 by under 0.2 mV in 16 cycles against 1e-4, and
+* 1e-3 stops in the bias core with 'timestep too small'.
+.option reltol=5e-4 chgtol=1e-14
 .param tclk=1u
 
 * supplies ramp up from zero through their bond wire and pad resistance

@@ -62,3 +62,35 @@ The plan was reviewed before any circuit existed, against the specification alon
      - Noise and quantization were missing from the supply budget.
      - Noise lines from .noise estimates, reported apart from the offset.
      - .noise estimate of integrator1 (pending).
+
+A second review of the plan and the specification added four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 11
+     - serious
+     - Every whole-circuit row ran at 3.3 V, so a comparator or level shifter that is too slow at 3.0 V and ss with 1.08 V logic would pass every row.
+     - The project's row pair_error_supply_ends runs the whole circuit at ss_cold with 3.0 V and at ff_hot with 3.6 V, with the same ±1.5% limit.
+     - sequence bench, row pair_error_supply_ends.
+   * - 12
+     - serious
+     - The output codes did not say which swap state they belong to, so a host that reads every second set averages two A results.
+     - The logic outputs state, a valid strobe and paired with every set, and updates the set together. A reading needs one A and one B set, and paired rises once both exist since enable.
+     - tests/test_conversion.py (a reading refuses two sets of one state). The logic bench is pending.
+   * - 13
+     - serious
+     - The logic did not output the grounded result, so μ0 could not be recovered from temperature_code and supply_code.
+     - temperature_code is D_T − D_G of the same sequence, signed, and supply_code is D_S − D_G. The product conversion uses the two codes alone.
+     - sequence bench (the codes are checked against the three conversions). The model bench must use only these codes (pending).
+   * - 14
+     - serious
+     - No run toggled swap from the logic through clockgen's shifter to the front end, so a swap tied low passed every row.
+     - The sequence deck runs on after the supply conversion, when the logic swaps, and measures both sides of the pair and both outputs.
+     - rows swap_sides and swap_outputs of the sequence bench.

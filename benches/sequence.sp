@@ -3,10 +3,11 @@ tsmon whole circuit: enable, wait, temperature, grounded and supply conversions 
 
 .param vdd=3.3 vlogic=1.2
 
-* The whole circuit runs 450 cycles, so the time-step control is relaxed here
-* alone. reltol=5e-4 moved u1 by under 0.2 mV in 16 cycles against 1e-4, and
-* 1e-3 stops in the bias core with 'timestep too small'.
-.option reltol=5e-4 chgtol=1e-14
+* The charge tolerance of the other benches (chgtol=1e-15) costs 1.6 times the
+* time points here and is relaxed to the simulator default. Any looser step
+* control (reltol above 1e-4, or xtrtol above 1) stops the run in the npn13G2 of
+* the bias core with 'timestep too small'.
+.option reltol=1e-4 chgtol=1e-14
 .param tclk=1u
 
 * supplies ramp up from zero through their bond wire and pad resistance

@@ -14,7 +14,7 @@ build/rtl/control.vvp: $(RTL)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
 run: rtl
-	signoff sim signoff/tsmon.toml sequence --corner tt --out build/run | $(PYTHON) -m tsmon.report
+	signoff sim signoff/tsmon.toml conversion --corner tt --out build/run | $(PYTHON) -m tsmon.report
 
 test: pytest signoff
 

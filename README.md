@@ -25,7 +25,26 @@ tsmon is the temperature and supply monitor of an optical transceiver's digital 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, simulated in ngspice with the kit's models. The whole-circuit rows of the specification are not met yet, because one sequence run on transistors needs about 3 h of one thread (doc/cpu.md), and they are listed in signoff/pending with the model, the logic flow and the layout.
+
+| figure | specification | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| first-integrator OTA DC gain, worst of the φ2 and φ1 points and u1 at vcm ± 0.6 V | ≥ 66 dB | 74.9 dB | 76.2 dB | 72.9 dB | signoff, bench ota |
+| first-integrator phase margin, φ2 loop / φ1 loop | ≥ 60° | 116.9° / 98.6° | 114.2° / 98.2° | 117.0° / 98.1° | signoff, bench ota |
+| phase margin of the other loops, worst of integrator2 and the bias core | ≥ 45° | 76.6° | 77.1° | 75.5° | signoff, bench loops |
+| bias start-up to 0.1%, 1 µs ramp / 1 ms ramp | ≤ 50 µs | 1.98 / 0 µs | 2.42 / 0 µs | 1.75 / 0 µs | signoff, bench startup |
+| ΔVBE in state A / state B | | 42.675 / 42.675 mV | 32.786 / 32.786 mV | 51.404 / 51.404 mV | `make bench-frontend` |
+| pair current ratio | 5 | 4.9996 | 4.9997 | 4.9994 | `make bench-frontend` |
+| trim step at code 16 | ≤ 2.5% | 2.489% | 2.496% | 2.483% | `make bench-frontend` |
+| summing-node charge per cycle with X = 0 (temperature and grounded modes alike) | | +0.0052 fC | −0.0157 fC | −0.0028 fC | `make bench-charge` |
+| non-overlap gap of the bottom-plate lines | ≥ 15 ns | 22.1 ns | 27.7 ns | 18.0 ns | `make bench-clocks` |
+| lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 7.2 ns | 8.1 ns | 5.9 ns | `make bench-clocks` |
+| Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 166 ns | 105 ns | `make bench-clocks` |
+| comparator polarity errors over u1 − vcm of ±0.35 V and u2 − vcm of ±0.5 V at ±2 mV | 0 | 0 | 0 | 0 | `make bench-decision` |
+| supply current at 3.3 V, 27 C | ≤ 120 µA | WHOLE_IDD | | | WHOLE_RUN |
+| whole circuit, one temperature conversion at 27 C, state A | | WHOLE_MU | | | WHOLE_RUN |
+
+The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt.
 
 ## Use
 
@@ -33,7 +52,7 @@ Two commands do all the set-up and work on a fresh machine of this project's kin
 
 | command | what it does |
 |---|---|
-| `make run` | builds the logic, converts once on the whole circuit at tt and prints the temperature and the rail |
+| `make run` | builds the logic, converts once on the whole circuit at tt (state A) and prints the temperature and the rail; it takes about 3 h |
 | `make test` | runs the unit tests (pytest), then `signoff run` on each configuration in signoff/ |
 
 The project needs ngspice with its d_cosim and Icarus shim, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the machine's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. `.ci/run` installs what is missing and calls `make test`.

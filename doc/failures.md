@@ -70,6 +70,20 @@ Shifter PMOS of 0.3/0.8 µm were nearly as strong as an NMOS driven from 1.08 V,
 ### Reset race
 rst changes just after the falling clk edge while φ1 is still high, which gave a short extra prst pulse. The reset term is gated by clk.
 
+## Whole circuit
+
+### The operating point of the whole circuit failed
+With the new comparator, the operating point at t = 0 (logic disabled, bias core off) failed in gmin and source stepping, and the transient fallback failed too. The sequence deck now starts from the all-zero state with VDDA and VDDL ramping up over 1 µs, as at power-up, and the front end's start-up brings the core up.
+
+### The first comparator decided one cycle late
+With the first comparator, every decision in the whole circuit matched the sum of u1 and u2 of the cycle before, so the loop swung to ±0.6 V. The comparator with the preamplifier decides on the current cycle, and u1 and u2 then stay within 0.2 V of vcm.
+
+### Looser time steps stop in the bias core
+The whole-circuit run costs about 29 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting that was tried (reltol of 3e-4, 5e-4 or 1e-3, chgtol of 1e-13, xtrtol=7 in place of the trtol of 1 that XSPICE devices force, Backward Euler) stops with 'timestep too small' in the top npn13G2 of the current-driven branch of the PTAT core, at tt, ss_cold and ff_hot, within the first cycles. Decoupling the core nodes, a larger emitter, an ideal supply and gmin=1e-11 did not help. With that device shorted, the failure moves to the next npn13G2 of the branch. The core must be rearranged so that no diode-connected npn13G2 hangs on a current-source node alone, and the sequence bench then run with the looser step. Until then the bench is stopped at 40 minutes.
+
+### The CPU time of the clock generator
+The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
+
 ## Control logic in ngspice
 
 ### Outputs past 32 bits were misplaced

@@ -1,5 +1,3 @@
-* tsmon top cell: the five blocks, their wires and the output buffers of the control logic
-
 .subckt tsmon VDDA VDDL VSS clk bs_d mode1_d mode0_d rst_d run_d swap_d en_d trim4 trim3 trim2 trim1 trim0 cmp
 
 * control logic outputs

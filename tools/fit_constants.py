@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Fit the conversion constants of tsmon/constants.json to the front end at tt.
-
-Runs the frontend bench through `signoff sim` from -40 to 85 C, forms the
-ideal muT' = 16 dVBE / (VBE + 16 dVBE) of each swap state, averages the two
-states as a reading does, and fits T = a mu / (1 - b mu) + c and the
-ideality n of dVBE = n (kT/q) ln 5.
-"""
+"""Writes tsmon/constants.json from the front end's sweep at tt."""
 
 import json
 import math

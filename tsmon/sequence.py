@@ -1,9 +1,4 @@
-"""Figures of the whole-circuit sequence run, from its ngspice log.
-
-Run as a post step: python3 -m tsmon.sequence [LOG]. The log is
-$SIGNOFF_DIR/run.log by default, the temperature and rail are
-SIGNOFF_TEMP and SIGNOFF_VDD.
-"""
+"""Figures of the whole-circuit sequence run, from its ngspice log."""
 
 import os
 import re

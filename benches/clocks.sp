@@ -452,7 +452,7 @@ while c lt 9
   end
 
   * phi2a end, Ci1 opens, and the auto-zero closes after it
-  * A reset cycle keeps Ci1 closed, so it is left out of the delay, the gap and the lead.
+  * A reset cycle keeps Ci1 closed, so it is left out of the delay, the gap and the phi2a lead.
   if (c ne 1) & (c ne 7)
     let tci = -1
     let tcib = -1

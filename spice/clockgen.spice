@@ -218,7 +218,7 @@ xpq q qb VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u   
 xpqb qb q VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; a fifth of the nmos at ss_cold, so a 1.08 V gate wins
 .ends clockgen_latch
 
-* faster load for the auto-zero and Ci1 lines, whose slow edge sets the lead and the gap
+* faster load for the auto-zero and Ci1 lines, whose slow edge sets the phase lead and the gap
 .subckt clockgen_latch_fast q qb VDDA
 xpq q qb VDDA VDDA sg13_hv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u     ; four times the plain latch, the nmos are twice as wide
 xpqb qb q VDDA VDDA sg13_hv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u

@@ -41,10 +41,12 @@ Every figure below is from the schematic, simulated in ngspice with the kit's mo
 | lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 7.2 ns | 8.1 ns | 5.9 ns | `make bench-clocks` |
 | Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 166 ns | 105 ns | `make bench-clocks` |
 | comparator polarity errors over u1 − vcm of ±0.35 V and u2 − vcm of ±0.5 V at ±2 mV | 0 | 0 | 0 | 0 | `make bench-decision` |
-| supply current at 3.3 V, 27 C | ≤ 120 µA | WHOLE_IDD | | | WHOLE_RUN |
-| whole circuit, one temperature conversion at 27 C, state A | | WHOLE_MU | | | WHOLE_RUN |
+| supply current at 3.3 V, 27 C, mean over a temperature conversion | ≤ 120 µA | 51.2 µA | | | run A below |
+| μT of a temperature conversion, against 16·ΔVBE/Vref from the front end's operating point | | 0.51720 against 0.51342 | | | run A below |
+| μ0 of a grounded conversion, against 8·ΔVBE/Vref | | 0.25630 against 0.25671 | | | run B below |
+| temperature read from μT' = 2·(μT − μ0) at 27 C, nominal trim, state A | ±3 C | 32.96 C (+5.96 C) | | | runs A and B |
 
-The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt.
+The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs A and B are the sequence deck at tt and 27 C in plain ngspice, outside signoff, with the logic's wait cut to 4 cycles, so that each finished one conversion (temperature in A, grounded in B, both in state A) in about an hour. The whole-circuit reading is 6 C high, outside the ±3 C of the specification. Its error depends on the mode (μT is 3.8e-3 high, μ0 is 4e-4 low), so it does not cancel in μT', and its cause is not found yet.
 
 ## Use
 

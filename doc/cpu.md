@@ -9,8 +9,8 @@ The sequence deck (benches/sequence.sp) simulates the five blocks on transistors
 | part of the run | cost | run that measured it |
 |---|---|---|
 | wait cycle (phases static, clock input toggling) | about 2.8 s a cycle | sequence deck at tt, −40 C, stopped by 'timestep too small' at 66 µs with reltol=5e-4 (185 s for the 66 µs of power-up and wait) |
-| converting cycle | about 29 s a cycle | hand run of the sequence deck at tt, −40 C, with a 4-cycle wait and 8 converting cycles (251 s for 14 µs) |
-| one sequence (64 wait and 384 converting cycles) | about 3.1 h, estimated from the two lines above | none complete |
+| converting cycle | about 27.6 s a cycle | run A of the README: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
+| one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the two lines above | none complete |
 
 The plan allows 20 minutes. The sequence bench is therefore stopped after 20 minutes, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit. Looser time steps would cut the converting cycle to about 10 s, but they stop the run in the bias core (doc/failures.md, "Looser time steps stop in the bias core").
 

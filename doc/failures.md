@@ -84,6 +84,9 @@ The whole-circuit run costs about 29 s of one thread a converting cycle at relto
 ### The CPU time of the clock generator
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
+### The whole-circuit reading is 6 C high
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A one-cycle error in the sinc² weights gives +6.5e-4 and −6.4e-4 on an ideal loop, too little and of the wrong pattern. The cause is still open.
+
 ## Control logic in ngspice
 
 ### Outputs past 32 bits were misplaced

@@ -85,7 +85,7 @@ The whole-circuit run costs about 29 s of one thread a converting cycle at relto
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A one-cycle error in the sinc² weights gives +6.5e-4 and −6.4e-4 on an ideal loop, too little and of the wrong pattern. In a 22 µs run of the temperature mode, the u1 step of a bit 0 is 171.5 mV against 4·ΔVBE = 170.7 mV, and that of a bit 1 is −161.0 mV against −VBE/4 = −161.8 mV. Both are shifted by about +0.8 mV, which is about 0.16 fC a cycle on Ci1. vbe_l and vbe_r are within 10 µV of their static values at both sampling instants, and with X = 0 the charge bench finds only 0.005 fC a cycle, so this charge grows with ΔVBE. The cause is still open.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A one-cycle error in the sinc² weights gives +6.5e-4 and −6.4e-4 on an ideal loop, too little and of the wrong pattern. In a 22 µs run of the temperature mode with the first clock generator, the u1 step of a bit 0 is 171.5 mV against 4·ΔVBE = 170.7 mV, and that of a bit 1 is −161.0 mV against −VBE/4 = −161.8 mV. Both are shifted by about +0.8 mV, which is about 0.16 fC a cycle on Ci1. vbe_l and vbe_r are within 10 µV of their static values at both sampling instants, and with X = 0 the charge bench finds only 0.005 fC a cycle, so this charge grows with ΔVBE. The cause is still open.
 
 ## Control logic in ngspice
 

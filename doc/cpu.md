@@ -18,4 +18,4 @@ A converting cycle costs about 900 accepted time points in the clock generator's
 
 ## CI
 
-.ci/run prints its own duration. With the sequence bench stopped at 20 minutes, the signoff run of CI takes about 25 minutes on 8 cores, because its eight whole-circuit runs proceed side by side. On a machine with two cores the same runs take four rounds, about 85 minutes.
+.ci/run prints its own duration. With the sequence bench stopped at 20 minutes, .ci/run took 1289 s on 8 cores in a clean clone (SIGNOFF OPEN), because its eight whole-circuit runs proceed side by side. On a machine with two cores the same runs take four rounds, about 85 minutes.

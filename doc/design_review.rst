@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, against the specification alon
    * - 1
      - serious
      - Every npn13G2 carries an area spread of 10% σ that does not shrink with Nx. Left alone it is a ΔVBE gain error of 8.8% σ, about 14 C σ, beyond any one-point trim.
-     - Four separate npn13G2 a side, and the 2 µA and 10 µA currents swapped between the sides on alternate T, G, S sequences. A reading averages the last A and B results. A swap inside a conversion was rejected on an ideal loop model.
+     - Four separate npn13G2 a side, and the 2 µA and 10 µA currents swapped between the sides on alternate T, G, S sequences. A reading averages the last A and B results. A swap inside a conversion was rejected in the review of the plan.
      - ``make bench-frontend`` prints ΔVBE in both swap states. The rows swap_sides and swap_outputs of the sequence bench fail unless the logic's swap moves both currents and keeps the outputs. Mismatch samples of temperature_error wait for the model bench (pending).
    * - 2
      - serious

@@ -68,5 +68,6 @@ The project needs ngspice with its d_cosim and Icarus shim, Icarus Verilog, Pyth
 | benches/ | ngspice testbenches, and the d_cosim wrapper of the logic |
 | tsmon/ | product conversion of the codes to degrees and volts, and the figures of the sequence bench |
 | tools/fit_constants.py | generator of tsmon/constants.json from the front end at tt |
+| tools/ideal_loop.py | behavioural model of the loop that checks the sinc² weights |
 | signoff/ | configuration, the copy of the locked limits, and the list of open items |
 | doc/ | circuit design, design review, design failures and CPU time |

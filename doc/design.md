@@ -137,4 +137,4 @@ A conversion is 128 cycles k = 0 … 127. φ1 of cycle 0 resets both integrators
 
 D = Σ (128 − k)·b_k over k = 0 … 127, and μ = D / 8256.
 
-On an ideal loop this estimate is within 2.7e-4 of the input ratio over μ = 0.15 to 0.85.
+On the behavioural model of the loop in tools/ideal_loop.py, this estimate is within 2.7e-4 of the input ratio over μ = 0.15 to 0.85.

@@ -79,13 +79,13 @@ With the new comparator, the operating point at t = 0 (logic disabled, bias core
 With the first comparator, every decision in the whole circuit matched the sum of u1 and u2 of the cycle before, so the loop swung to ±0.6 V. The comparator with the preamplifier decides on the current cycle, and u1 and u2 then stay within 0.2 V of vcm.
 
 ### Looser time steps stop in the bias core
-The whole-circuit run costs about 29 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting that was tried (reltol of 3e-4, 5e-4 or 1e-3, chgtol of 1e-13, xtrtol=7 in place of the trtol of 1 that XSPICE devices force, Backward Euler) stops with 'timestep too small' in the top npn13G2 of the current-driven branch of the PTAT core, at tt, ss_cold and ff_hot, within the first cycles. Decoupling the core nodes, a larger emitter, an ideal supply and gmin=1e-11 did not help. With that device shorted, the failure moves to the next npn13G2 of the branch. The core must be rearranged so that no diode-connected npn13G2 hangs on a current-source node alone, and the sequence bench then run with the looser step. Until then the bench is stopped at 40 minutes.
+The whole-circuit run costs about 28 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting that was tried (reltol of 3e-4, 5e-4 or 1e-3, chgtol of 1e-13, xtrtol=7 in place of the trtol of 1 that XSPICE devices force, Backward Euler) stops with 'timestep too small' in the top npn13G2 of the current-driven branch of the PTAT core, at tt, ss_cold and ff_hot, within the first cycles. Decoupling the core nodes, a larger emitter, an ideal supply and gmin=1e-11 did not help. With that device shorted, the failure moves to the next npn13G2 of the branch. The core must be rearranged so that no diode-connected npn13G2 hangs on a current-source node alone, and the sequence bench then run with the looser step. Until then the bench is stopped at 40 minutes.
 
 ### The CPU time of the clock generator
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A one-cycle error in the sinc² weights gives +6.5e-4 and −6.4e-4 on an ideal loop, too little and of the wrong pattern. In a 22 µs run of the temperature mode with the first clock generator, the u1 step of a bit 0 is 171.5 mV against 4·ΔVBE = 170.7 mV, and that of a bit 1 is −161.0 mV against −VBE/4 = −161.8 mV. Both are shifted by about +0.8 mV, which is about 0.16 fC a cycle on Ci1. vbe_l and vbe_r are within 10 µV of their static values at both sampling instants, and with X = 0 the charge bench finds only 0.005 fC a cycle, so this charge grows with ΔVBE. The cause is still open.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A bit applied one cycle late shifts μT by +6.1e-4 and μ0 by −7.3e-4 on the behavioural model of tools/ideal_loop.py, too little and of the wrong pattern. In a 22 µs run of the temperature mode with the first clock generator, the u1 step of a bit 0 is 171.5 mV against 4·ΔVBE = 170.7 mV, and that of a bit 1 is −161.0 mV against −VBE/4 = −161.8 mV. Both are shifted by about +0.8 mV, which is about 0.16 fC a cycle on Ci1. vbe_l and vbe_r are within 10 µV of their static values at both sampling instants, and with X = 0 the charge bench finds only 0.005 fC a cycle, so this charge grows with ΔVBE. The cause is still open.
 
 ## Control logic in ngspice
 

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 RTL := rtl/tsmon_control.sv benches/cosim/control_cosim.sv
 
-.PHONY: all rtl run test pytest signoff constants benches bench-frontend bench-charge bench-clocks bench-decision clean
+.PHONY: all rtl run test pytest signoff constants benches bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load clean
 
 all: rtl
 
@@ -27,9 +27,9 @@ signoff: rtl
 constants:
 	$(PYTHON) tools/fit_constants.py
 
-benches: bench-frontend bench-charge bench-clocks bench-decision
+benches: bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load
 
-bench-frontend bench-charge bench-clocks bench-decision: bench-%:
+bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load: bench-%:
 	@set -e; for corner in $(CORNERS); do signoff sim signoff/tsmon.toml $* --corner $$corner --out build/bench-$*; done
 
 clean:

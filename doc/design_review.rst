@@ -94,3 +94,50 @@ A second review of the plan and the specification added four cases.
      - No run toggled swap from the logic through clockgen's shifter to the front end, so a swap tied low passed every row.
      - The sequence deck runs on after the supply conversion, when the logic swaps, and measures both sides of the pair and both outputs.
      - rows swap_sides and swap_outputs of the sequence bench.
+
+A review of the first whole-circuit landing read every netlist and bench and ran diagnostic decks at tt and 27 C. Its findings stand in the table below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 15
+     - serious
+     - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
+     - Every gap reset and the set devices of ph1a_b and phci_b are series stacks to VSS (done). The remaining devices with a source on a logic node go with the rewrite of the clock generator (open).
+     - ``make bench-clocks`` at every corner for the timing. The reading itself needs a whole-circuit run (reading_typical, in signoff/pending).
+   * - 16
+     - serious
+     - A sequence run costs about 3 h of one thread. Every looser step setting stops at the clock generator's edges.
+     - A front end without floating nodes or a latch that slams the core (done), a clock generator with few devices and clean edges that converges at reltol=1e-3 on its real loads (open), about 250 MOS in the whole circuit (open).
+     - benches/frontend_load.sp at reltol=1e-3 at every corner. doc/cpu.md records the cost of a device, the points of a cycle and each attempt. The sequence rows stay in signoff/pending until a run completes within its limit.
+   * - 17
+     - serious
+     - The clocks, decision, charge and frontend benches gate nothing, so a clock generator that overlaps its phases or a comparator of the wrong polarity passes CI.
+     - Their figures become rows of signoff/tsmon.toml.
+     - Open, listed in signoff/pending.
+   * - 18
+     - serious
+     - The ota, charge, loops and decision benches bias the blocks with resistors and an ideal vcm, so the OTA's unity-gain frequency at ss_cold reads 15.4 MHz against 11.5 MHz with the real bias.
+     - Every block bench takes vcm and its bias currents from the real front end.
+     - Open, listed in signoff/pending.
+   * - 19
+     - moderate
+     - Integrator1 leaks about 1.3e-3 of u1 a cycle at ss_cold, most likely through the Ci1 switch.
+     - The leak goes into tools/ideal_loop.py, and the switch shrinks if it costs more than 1e-4 of μ.
+     - Open, listed in signoff/pending.
+   * - 20
+     - moderate
+     - The 4/4 µm PMOS units of the pair currents give 0.84% σ for the 1:5 ratio at ss_cold, against 0.5%.
+     - Larger units, or rotation of the small unit among the six.
+     - Open, listed in signoff/pending.
+   * - 21
+     - moderate
+     - The comparator draws 3 µA against the plan's 2 µA, and its input pairs reach their knees at the ends of u2's range at ss_cold.
+     - None yet. The supply budget holds the extra 1 µA.
+     - Open, listed in signoff/pending.

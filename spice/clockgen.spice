@@ -62,19 +62,22 @@ xrcb rst clk rcb VDDL VSS clockgen_nand2
 xrc rcb run rc VDDL VSS clockgen_nand2_drive
 
 * phase latches
-* Every line is a cross-coupled pmos pair set and reset by hv nmos. A device whose source is a VDDL node
-* conducts when its gate is high and its source low, and is never placed where another device pulls low while it would pull up.
+* Every line is a cross-coupled pmos pair set and reset by hv nmos. The gap resets and the set devices of
+* ph1a_b and phci_b are series stacks to VSS, because a device with its source on a VDDL node turns into a
+* source follower once that node is high and lifts a line that must be low.
 xlph1 ph1 ph1_b VDDA clockgen_latch
 xsph1 ph1_b a3 a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; overpowers the latch at 1.08 V
 xrph1 ph1 a1b VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 xlph1a ph1a ph1a_b VDDA clockgen_latch_fast
-xsph1a ph1a_b a1 a0b VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsph1a ph1a_b a1 nsph1a VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; two in series to VSS
+xsph1as nsph1a a0 VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrph1a ph1a a0b VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * phci, phi2a or reset term and phi1a
 xlphci phci phci_b VDDA clockgen_latch_fast
-xsphci phci_b a1b a0 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsphci phci_b a1b nsphci VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; two in series to VSS
+xsphcis nsphci a0b VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xsphci1 phci_b rc nsc VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; two in series
 xsphci2 nsc a1 VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u       ; two in series
 xrphci1 phci a0 nrc VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; two in series
@@ -102,15 +105,19 @@ xlpar pa_r pa_r_b VDDA clockgen_latch
 xspar1 pa_r_b a3 a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xspar2 pa_r_b bs npar VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; two in series
 xspar3 npar a1b a3 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; two in series
-xrpar1 pa_r a3b a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpar2 pa_r a1b a3b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrpar1 pa_r a3b ngpar1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpar1s ngpar1 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrpar2 pa_r a1b ngpar2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpar2s ngpar2 a3 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 xlpcg pc_g pc_g_b VDDA clockgen_latch
 xspcg1 pc_g_b a3 a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xspcg2 pc_g_b a1b npcg VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; two in series
 xspcg3 npcg a3b bs VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; two in series
-xrpcg1 pc_g a3b a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpcg2 pc_g a1b a3b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrpcg1 pc_g a3b ngpcg1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpcg1s ngpcg1 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrpcg2 pc_g a1b ngpcg2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpcg2s ngpcg2 a3 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 xlpal pa_l pa_l_b VDDA clockgen_latch
 xspal1 pa_l_b a1b npal VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; two in series
@@ -128,8 +135,10 @@ xspbr1 pb_r_b a1 npbr1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u 
 xspbr2 npbr1 a3 mode0 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; two in series
 xspbr3 pb_r_b bs npbr2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; two in series
 xspbr4 npbr2 a1b a3 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; two in series
-xrpbr1 pb_r a3b a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpbr2 pb_r a1b a3b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrpbr1 pb_r a3b ngpbr1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpbr1s ngpbr1 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrpbr2 pb_r a1b ngpbr2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpbr2s ngpbr2 a3 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrpbr3 pb_r mode0 npbr3 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; two in series
 xrpbr4 npbr3 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; two in series
 
@@ -138,8 +147,10 @@ xspbl1 pb_l_b a1 npbl1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u 
 xspbl2 npbl1 mode0 a3b VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; two in series
 xspbl3 pb_l_b a1b npbl2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; two in series
 xspbl4 npbl2 a3b bs VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; two in series
-xrpbl1 pb_l a3b a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpbl2 pb_l a1b a3b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrpbl1 pb_l a3b ngpbl1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpbl1s ngpbl1 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrpbl2 pb_l a1b ngpbl2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpbl2s ngpbl2 a3 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrpbl3 pb_l a1 npbl3 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u      ; two in series
 xrpbl4 npbl3 a3 mode0 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; two in series
 
@@ -147,8 +158,10 @@ xlpvg pv_g pv_g_b VDDA clockgen_latch
 xspvg1 pv_g_b a1 npvg1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; two in series
 xspvg2 npvg1 a3 mode1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; two in series
 xspvg3 pv_g_b a1b a3 VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpvg1 pv_g a3b a1b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xrpvg2 pv_g a1b a3b VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrpvg1 pv_g a3b ngpvg1 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpvg1s ngpvg1 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrpvg2 pv_g a1b ngpvg2 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; gap reset, two in series to VSS
+xrpvg2s ngpvg2 a3 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrpvg3 pv_g mode1 npvg3 VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; two in series
 xrpvg4 npvg3 a1 VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; two in series
 
@@ -210,6 +223,18 @@ xwpvgb pv_g_b VSS cparasitic c=1f
 xwpvbb pv_vb_b VSS cparasitic c=1f
 xwenb en_a_b VSS cparasitic c=1f
 xwswapb swap_a_b VSS cparasitic c=1f
+xwngpar1 ngpar1 VSS cparasitic c=0.5f
+xwngpar2 ngpar2 VSS cparasitic c=0.5f
+xwngpcg1 ngpcg1 VSS cparasitic c=0.5f
+xwngpcg2 ngpcg2 VSS cparasitic c=0.5f
+xwngpbr1 ngpbr1 VSS cparasitic c=0.5f
+xwngpbr2 ngpbr2 VSS cparasitic c=0.5f
+xwngpbl1 ngpbl1 VSS cparasitic c=0.5f
+xwngpbl2 ngpbl2 VSS cparasitic c=0.5f
+xwngpvg1 ngpvg1 VSS cparasitic c=0.5f
+xwngpvg2 ngpvg2 VSS cparasitic c=0.5f
+xwnsph1a nsph1a VSS cparasitic c=0.5f
+xwnsphci nsphci VSS cparasitic c=0.5f
 .ends clockgen
 
 * cross-coupled load of one level shifter, the nmos pull-downs are placed by the caller

@@ -25,28 +25,31 @@ tsmon is the temperature and supply monitor of an optical transceiver's digital 
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models. The whole-circuit rows of the specification are not met yet, because one sequence run on transistors needs about 3 h of one thread (doc/cpu.md), and they are listed in signoff/pending with the model, the logic flow and the layout.
+Every figure below is from the schematic, simulated in ngspice with the kit's models. The whole-circuit rows of the specification are not met yet, because one sequence run on transistors needs about 3 h of one thread and every looser step setting stops at the clock generator's edges (doc/cpu.md). They are listed in signoff/pending with the model, the logic flow and the layout.
 
 | figure | specification | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | first-integrator OTA DC gain, worst of the φ2 and φ1 points and u1 at vcm ± 0.6 V | ≥ 66 dB | 74.9 dB | 76.2 dB | 72.9 dB | signoff, bench ota |
 | first-integrator phase margin, φ2 loop / φ1 loop | ≥ 60° | 116.9° / 98.6° | 114.2° / 98.2° | 117.0° / 98.1° | signoff, bench ota |
 | phase margin of the other loops, worst of integrator2 and the bias core | ≥ 45° | 76.6° | 77.1° | 75.5° | signoff, bench loops |
-| bias start-up to 0.1%, 1 µs ramp / 1 ms ramp | ≤ 50 µs | 1.98 / 0 µs | 2.42 / 0 µs | 1.75 / 0 µs | signoff, bench startup |
-| ΔVBE in state A / state B | | 42.675 / 42.675 mV | 32.786 / 32.786 mV | 51.404 / 51.404 mV | `make bench-frontend` |
+| bias start-up to 0.1%, 1 µs ramp / 1 ms ramp | ≤ 50 µs | 5.26 / 0 µs | 7.05 / 0 µs | 4.65 / 0 µs | signoff, bench startup |
+| ΔVBE in state A / state B | | 42.675 / 42.675 mV | 32.785 / 32.785 mV | 51.406 / 51.406 mV | `make bench-frontend` |
 | pair current ratio | 5 | 4.9996 | 4.9997 | 4.9994 | `make bench-frontend` |
-| trim step at code 16 | ≤ 2.5% | 2.489% | 2.496% | 2.483% | `make bench-frontend` |
+| trim step at code 16 | ≤ 2.5% | 2.492% | 2.496% | 2.488% | `make bench-frontend` |
+| vcm output resistance | | 3.8 kΩ | 4.3 kΩ | 3.5 kΩ | `make bench-frontend` |
+| front-end supply current | | 23.8 µA | 16.6 µA | 31.9 µA | `make bench-frontend` |
+| front end under its switched loads at reltol=1e-3, accepted points a cycle | | 241 | 239 | 239 | `signoff sim signoff/tsmon.toml frontend_load` |
 | summing-node charge per cycle with X = 0 (temperature and grounded modes alike) | | +0.0052 fC | −0.0157 fC | −0.0028 fC | `make bench-charge` |
-| non-overlap gap of the bottom-plate lines | ≥ 15 ns | 22.1 ns | 27.7 ns | 18.0 ns | `make bench-clocks` |
-| lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 7.2 ns | 8.1 ns | 5.9 ns | `make bench-clocks` |
-| Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 166 ns | 105 ns | `make bench-clocks` |
+| non-overlap gap of the bottom-plate lines | ≥ 15 ns | 21.7 ns | 28.7 ns | 17.8 ns | `make bench-clocks` |
+| lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 6.2 ns | 5.9 ns | 5.1 ns | `make bench-clocks` |
+| Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 168 ns | 105 ns | `make bench-clocks` |
 | comparator polarity errors over u1 − vcm of ±0.35 V and u2 − vcm of ±0.5 V at ±2 mV | 0 | 0 | 0 | 0 | `make bench-decision` |
 | supply current at 3.3 V, 27 C, mean over a temperature conversion | ≤ 120 µA | 51.2 µA | | | run A below |
 | μT of a temperature conversion, against 16·ΔVBE/Vref from the front end's operating point | | 0.51720 against 0.51342 | | | run A below |
 | μ0 of a grounded conversion, against 8·ΔVBE/Vref | | 0.25630 against 0.25671 | | | run B below |
 | temperature read from μT' = 2·(μT − μ0) at 27 C, nominal trim, state A | ±3 C | 32.96 C (+5.96 C) | | | runs A and B |
 
-The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs A and B are the sequence deck at tt and 27 C in plain ngspice, outside signoff, with the logic's wait cut to 4 cycles, so that each finished one conversion (temperature in A, grounded in B, both in state A) in about an hour. The whole-circuit reading is 6 C high, outside the ±3 C of the specification. Its error depends on the mode (μT is 3.8e-3 high, μ0 is 4e-4 low), so it does not cancel in μT', and its cause is not found yet.
+The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs A and B are the sequence deck at tt and 27 C in plain ngspice, outside signoff, with the logic's wait cut to 4 cycles, so that each finished one conversion (temperature in A, grounded in B, both in state A) in about an hour. They ran on the first front end and the first clock generator, whose gap resets acted as source followers and lifted the Cb line in every bit 1 (doc/failures.md, "The whole-circuit reading is 6 C high"). That fault is mended, but no whole-circuit run of the present design has finished yet.
 
 ## Use
 

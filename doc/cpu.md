@@ -2,19 +2,42 @@
 
 All times are of one ngspice thread on the project's machine, with several runs sharing its cores, on the schematic.
 
+## Cost of a device
+
+Device evaluation is about 80% of a whole-circuit run, and the matrix size does not matter. Two decks outside the project, each with 100 devices driven by sine sources for 20 µs at reltol=1e-3, give the cost of one device in one Newton iteration.
+
+| device | model | cost an iteration |
+|---|---|---|
+| sg13_hv_nmos (and every other MOS of the kit) | PSP 103 through OSDI | about 11 µs |
+| npn13G2 | VBIC, built in | about 5.5 µs |
+
+ngspice's bypass option changes nothing for the OSDI devices. The whole circuit holds 321 MOS (clockgen 137, the eight sg13g2_buf_2 of the logic 32, front end 69, integrator1 32, integrator2 25, comparator 26) and 13 npn13G2, so an iteration costs about 3.6 ms, and a converting cycle costs that times its accepted points and its iterations a point.
+
 ## Whole circuit
 
-The sequence deck (benches/sequence.sp) simulates the five blocks on transistors, the seven sg13g2_buf_2 output buffers and the control logic in Icarus through d_cosim. Its time steps are set by reltol=1e-4 and chgtol=1e-14.
+The sequence deck (benches/sequence.sp) simulates the five blocks on transistors, the seven sg13g2_buf_2 output buffers and the control logic in Icarus through d_cosim. Its time steps are set by reltol=1e-4 and chgtol=1e-14, the loosest settings at which the whole circuit converges (doc/failures.md, "Looser time steps stop at the clock generator's edges").
 
 | part of the run | cost | run that measured it |
 |---|---|---|
 | wait cycle (phases static, clock input toggling) | about 2.8 s a cycle | sequence deck at tt, −40 C, stopped by 'timestep too small' at 66 µs with reltol=5e-4 (185 s for the 66 µs of power-up and wait) |
-| converting cycle | about 27.6 s a cycle | run A of the README: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
+| converting cycle | about 27.6 s a cycle, about 1100 accepted points | run A of the README: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
 | one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the two lines above | none complete |
 
-The plan allows 20 minutes. The sequence bench is therefore stopped after 20 minutes, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit. Looser time steps would cut the converting cycle to about 10 s, but they stop the run in the bias core (doc/failures.md, "Looser time steps stop in the bias core").
+The plan allows 20 minutes, about 2.5 s a converting cycle. The sequence bench is therefore stopped after 20 minutes, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit.
 
-A converting cycle costs about 900 accepted time points in the clock generator's edges, about 4.7 Newton iterations a point, and about 3.7 ms an iteration for about 300 PSP transistors and 13 npn13G2.
+## Where the time must come from
+
+The analog blocks alone reach the budget at loose step control. A deck outside the project with the integrators, the comparator, the front end and the logic on transistors, but with its phases made by XSPICE gates and dac_bridge in place of the clock generator, converted a temperature, grounded and supply sequence at tt and 27 C in 730 s for 395 cycles: 1.85 s a cycle, 252 accepted points and 3.3 iterations a point, at reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit. Its edges cost about 20 points each, in six groups a cycle: the rising clk edge with the comparator's decision, the Ci1 opening with the auto-zero and the φ2 lines, the φ1 lines, the falling clk edge with the auto-zero opening and Ci1 joining, the φ1 lines falling and the φ2 lines rising.
+
+The clock generator must therefore cost few devices and converge at reltol=1e-3 with trtol=7 on its real loads. At 3.6 ms an iteration the whole circuit needs about 2.9 s a cycle even at 252 points, so the MOS count has to fall as well, to about 250 in all for 2.5 s a cycle.
+
+## Attempts at a complete sequence run
+
+| attempt | design and settings | result |
+|---|---|---|
+| 1 | first blocks, reltol=1e-4, chgtol=1e-14, trtol=1 | about 28 s a converting cycle; every run stopped at the 20-minute limit of the bench |
+| 2 | first blocks, reltol from 3e-4 to 1e-3, chgtol=1e-13, xtrtol=7, Backward Euler, decoupling, gmin | 'timestep too small' within the first converting cycles at every setting |
+| 3 | either front end, draft clock generator of 146 MOS, reltol=1e-4 through power-up and the wait, then reltol=1e-3, chgtol=1e-13, xtrtol=7, step limits of 10 to 50 ns | 'timestep too small' 73 ns after the first converting clk edge, at the φ2a delay |
 
 ## CI
 

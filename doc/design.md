@@ -29,6 +29,8 @@ tsmon converts with a second-order incremental sigma-delta modulator in a CIFF l
 
 The trim step is 2.5% exactly, so five bits cover −40% to +37.5%.
 
+A fixed trickle of about 0.5 µA feeds the NMOS bias, so the bias outputs are on before the PTAT core takes over, and a kick mirror of half that current pulls the core's mirror gates until a copy of the core current takes the whole trickle. vcm is a VBE plus a PTAT drop, driven from both rails by a complementary pair of source followers with no loop, so its output resistance is about 4 kΩ. Every trim unit is steered either into the DAC sum or to VDDA, so no unit is left floating, and the DAC cascode takes its gate from vcm.
+
 ### integrator1
 
 | port | dir | function |

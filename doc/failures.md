@@ -17,10 +17,28 @@ The supply drew 0.24 µA with en_a low, because the follower gate floated to 0.3
 The trim DAC drains sat on the pair gate, which moves 4.9 mV a step, and DIBL took part of each step. A cascode now holds the DAC drains at a fixed voltage, which gives 2.489% and removes an 8% DIBL boost of the pair current. The pair reference PMOS was narrowed to 1.83 µm to put code 16 back at 2.0 µA.
 
 ### vcm too slow at ss_cold
-With a 2 µA follower, vcm had 23.4 kΩ and a 50 ns time constant at ss_cold. The follower now runs at 3 µA, which gives 15.6 kΩ and 32 ns.
+With a 2 µA follower, vcm had 23.4 kΩ and a 50 ns time constant at ss_cold. A 3 µA follower gave 15.6 kΩ, and a single follower would need about 8 µA for 4 kΩ, which put the front end at 25.4 µA. A complementary pair of source followers, each matched in density to a diode of the reference chain, now drives vcm from both rails with no loop. It gives 3.8 kΩ at tt and 4.3 kΩ at ss_cold for a front-end current of 23.8 µA at tt (`make bench-frontend`).
 
 ### First-cut currents 11% high
 The core's effective ideality and the mirror drain voltages raised every current. The core rppd was lengthened from 206 µm to 230 µm.
+
+### The start-up latch slammed the core
+The latch's 1/1 µm kick device pulled mirror_gate to 0.15 V, and the integrator amplifiers woke abruptly. A fixed trickle of about 0.5 µA now feeds nbias, so the bias outputs are on before the core takes over, and a kick mirror of half the trickle pulls mirror_gate. Once the core runs, a copy of its current takes the whole trickle.
+
+### The kick outlasted the operating point
+A kick of twice the trickle (0.6 µA) exceeded the 0.47 µA tail of the core amplifier, so mirror_gate overshot by 72 mV and vcm reached 2.0 V at tt. The kick is half the trickle.
+
+### Late release of the kick and a vcm overshoot
+The start-up sense and the sink of the vcm chain ran from nbias, which lags mirror_gate at low current behind its heavy mirror load, so the kick released late and vcm overshot to 2.25 V. They now run from tail_bias, a lightly loaded copy of nbias.
+
+### Disabled current of 2.3 µA
+Pulling ref_bot to VDDA forward-biased the well of the PMOS follower. ref_bot is pulled to VSS while disabled.
+
+### start_gate below VSS during the ramp
+The channel charge of the long trickle PMOS pulled start_gate to −0.45 V on the supply ramp. The enable device now sits between them.
+
+### Floating trim units
+The DAC units of bits that were off sat at the edge of cut-off with floating drains. Each unit is now steered to dac_sum or dumped to VDDA, and the DAC cascode takes its gate from vcm.
 
 ## Integrators
 
@@ -78,14 +96,18 @@ With the new comparator, the operating point at t = 0 (logic disabled, bias core
 ### The first comparator decided one cycle late
 With the first comparator, every decision in the whole circuit matched the sum of u1 and u2 of the cycle before, so the loop swung to ±0.6 V. The comparator with the preamplifier decides on the current cycle, and u1 and u2 then stay within 0.2 V of vcm.
 
-### Looser time steps stop in the bias core
-The whole-circuit run costs about 28 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting that was tried (reltol of 3e-4, 5e-4 or 1e-3, chgtol of 1e-13, xtrtol=7 in place of the trtol of 1 that XSPICE devices force, Backward Euler) stops with 'timestep too small' in the top npn13G2 of the current-driven branch of the PTAT core, at tt, ss_cold and ff_hot, within the first cycles. Decoupling the core nodes, a larger emitter, an ideal supply and gmin=1e-11 did not help. With that device shorted, the failure moves to the next npn13G2 of the branch. The core must be rearranged so that no diode-connected npn13G2 hangs on a current-source node alone, and the sequence bench then run with the looser step. Until then the bench is stopped at 40 minutes.
+### Looser time steps stop at the clock generator's edges
+The whole-circuit run costs about 28 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting stops with 'timestep too small', and the message always names xcore_qa1, the first npn13G2 of the netlist. The name does not point at the fault: with `set ngdebug` the solution is NaN when the run stops, and the same message names a node of vdda when the front end is replaced by ideal sources and no npn13G2 is left. The stops fall on the clock generator's own events. With a rewritten draft of the clock generator (146 MOS, not in the project) and the front end of either version, the sequence deck at reltol=1e-4 up to 60 µs and reltol=1e-3 after it stopped 73 ns after the rising clk edge of the first converting cycle (66.07 µs), when the ramp of its φ2a delay reached the first inverter. Neither reltol=5e-4, abstol=1e-9, vntol=1e-5, a 20 pF decoupling capacitor on VDDA, an ideal supply nor a 10 ns step limit moved that stop by more than one cycle.
+
+The analog blocks themselves converge at reltol=1e-3. The same integrators, comparator and front end, with the control logic in d_cosim and the phases from XSPICE gates through dac_bridge (a deck outside the project), completed a temperature, grounded and supply conversion at tt and 27 C with reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit: 252 accepted points and 1.85 s of one thread a converting cycle. Its codes (D_T 4240, D_G 2121, D_S 4169) moved by at most one count against chgtol=1e-14, and μT' = 0.51357 lies 0.03% above 16·ΔVBE/Vref of the front end's operating point.
+
+The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during the reset slew and at bias turn-on. In benches/frontend_load.sp with a 50 ns step limit these nodes stop the run at ss_cold; 50 fF on each fold node removes most of those stops on a copy but cuts integrator2's phase margin from 76.6° to 54.9° at ff_hot, so it is not in the design yet.
 
 ### The CPU time of the clock generator
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' is 1.6% high and the reading is +5.96 C. An error common to the modes would cancel in μT', so this one comes from a part that differs between the modes, which is bank B's φ1 node. A bit applied one cycle late shifts μT by +6.1e-4 and μ0 by −7.3e-4 on the behavioural model of tools/ideal_loop.py, too little and of the wrong pattern. In a 22 µs run of the temperature mode with the first clock generator, the u1 step of a bit 0 is 171.5 mV against 4·ΔVBE = 170.7 mV, and that of a bit 1 is −161.0 mV against −VBE/4 = −161.8 mV. Both are shifted by about +0.8 mV, which is about 0.16 fC a cycle on Ci1. vbe_l and vbe_r are within 10 µV of their static values at both sampling instants, and with X = 0 the charge bench finds only 0.005 fC a cycle, so this charge grows with ΔVBE. The cause is still open.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator.
 
 ## Control logic in ngspice
 

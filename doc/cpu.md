@@ -41,4 +41,4 @@ The clock generator must therefore cost few devices and converge at reltol=1e-3 
 
 ## CI
 
-.ci/run prints its own duration. With the sequence bench stopped at 20 minutes, .ci/run took 1289 s on 8 cores in a clean clone (SIGNOFF OPEN), because its eight whole-circuit runs proceed side by side. On a machine with two cores the same runs take four rounds, about 85 minutes.
+.ci/run prints its own duration. With the sequence bench stopped at 20 minutes, .ci/run took 1320 s on 8 cores in a clean clone (SIGNOFF OPEN, 4 of 21 items passed), because its eight whole-circuit runs proceed side by side. On a machine with two cores the same runs take four rounds, about 85 minutes.

@@ -5,8 +5,8 @@ tsmon whole circuit: enable, wait, temperature, grounded and supply conversions 
 
 * The charge tolerance of the other benches (chgtol=1e-15) costs 1.6 times the
 * time points here and is relaxed to the simulator default. Any looser step
-* control (reltol above 1e-4, or xtrtol above 1) stops the run in the npn13G2 of
-* the bias core with 'timestep too small'.
+* control that was tried (reltol above 1e-4, xtrtol above 1, a longer step limit)
+* ends in 'timestep too small' with a NaN solution (doc/failures.md).
 .option reltol=1e-4 chgtol=1e-14
 .param tclk=1u
 

@@ -110,11 +110,11 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
      - Every gap reset and the set devices of ph1a_b and phci_b are series stacks to VSS (done). The remaining devices with a source on a logic node go with the rewrite of the clock generator (open).
-     - ``make bench-clocks`` at every corner for the timing. The reading itself needs a whole-circuit run (reading_typical, in signoff/pending).
+     - ``make bench-clocks`` at every corner for the timing. Single whole-circuit conversions outside signoff (README, runs C) read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
    * - 16
      - serious
-     - A sequence run costs about 3 h of one thread. Every looser step setting stops at the clock generator's edges.
-     - A front end without floating nodes or a latch that slams the core (done), a clock generator with few devices and clean edges that converges at reltol=1e-3 on its real loads (open), about 250 MOS in the whole circuit (open).
+     - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
+     - A front end without floating nodes or a latch that slams the core (done). A clock generator whose events no long step can cross unresolved, on its real loads (open: a 148-MOS draft with slow first stages runs its own bench at reltol=1e-3 at every corner, but not with the integrators as its load). About 250 MOS in the whole circuit (open).
      - benches/frontend_load.sp at reltol=1e-3 at every corner. doc/cpu.md records the cost of a device, the points of a cycle and each attempt. The sequence rows stay in signoff/pending until a run completes within its limit.
    * - 17
      - serious

@@ -25,7 +25,7 @@ tsmon is the temperature and supply monitor of an optical transceiver's digital 
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models. The whole-circuit rows of the specification are not met yet, because one sequence run on transistors needs about 3 h of one thread and every looser step setting stops at the clock generator's edges (doc/cpu.md). They are listed in signoff/pending with the model, the logic flow and the layout.
+Every figure below is from the schematic, simulated in ngspice with the kit's models. The whole-circuit rows of the specification are not met inside signoff yet: one sequence run on transistors needs about 3 h of one thread at the only step settings that converge, and every looser setting ends in a NaN that ngspice cannot leave (doc/cpu.md, doc/failures.md). Single conversions of the whole circuit outside signoff (runs C below) read the temperature within 1 C at −40, 27 and 85 C. The open rows are listed in signoff/pending with the model, the logic flow and the layout.
 
 | figure | specification | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -44,12 +44,14 @@ Every figure below is from the schematic, simulated in ngspice with the kit's mo
 | lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 6.2 ns | 5.9 ns | 5.1 ns | `make bench-clocks` |
 | Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 168 ns | 105 ns | `make bench-clocks` |
 | comparator polarity errors over u1 − vcm of ±0.35 V and u2 − vcm of ±0.5 V at ±2 mV | 0 | 0 | 0 | 0 | `make bench-decision` |
-| supply current at 3.3 V, 27 C, mean over a temperature conversion | ≤ 120 µA | 51.2 µA | | | run A below |
-| μT of a temperature conversion, against 16·ΔVBE/Vref from the front end's operating point | | 0.51720 against 0.51342 | | | run A below |
-| μ0 of a grounded conversion, against 8·ΔVBE/Vref | | 0.25630 against 0.25671 | | | run B below |
-| temperature read from μT' = 2·(μT − μ0) at 27 C, nominal trim, state A | ±3 C | 32.96 C (+5.96 C) | | | runs A and B |
+| supply current at 3.3 V, mean over a temperature conversion | ≤ 120 µA | 55.6 µA at 27 C (44.2 at −40 C, 65.5 at 85 C) | | | runs C |
+| μT of a temperature conversion at 27 C, against 16·ΔVBE/Vref from the front end's operating point | | 0.51211 against 0.51338 | | | runs C |
+| μ0 of a grounded conversion at 27 C, against 8·ΔVBE/Vref | | 0.25581 against 0.25669 | | | runs C |
+| temperature read from μT' = 2·(μT − μ0), nominal trim, state A, at −40 / 27 / 85 C | ±3 C | −0.39 / −0.60 / −0.98 C | | | runs C |
+| μS − μ0 of a supply and a grounded conversion at 3.3 V, against VDD/(10·Vref) | ±1.5% | −0.023% | −0.056% | −0.030% | runs C |
+| offset of the grounded conversion referred to VDD, before subtraction | reported | −11.7 mV | −7.0 mV | +10.0 mV | runs C |
 
-The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs A and B are the sequence deck at tt and 27 C in plain ngspice, outside signoff, with the logic's wait cut to 4 cycles, so that each finished one conversion (temperature in A, grounded in B, both in state A) in about an hour. They ran on the first front end and the first clock generator, whose gap resets acted as source followers and lifted the Cb line in every bit 1 (doc/failures.md, "The whole-circuit reading is 6 C high"). That fault is mended, but no whole-circuit run of the present design has finished yet.
+The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs C are the sequence deck's circuit, sources and step settings (reltol=1e-4, chgtol=1e-14, 10 ns step limit) in plain ngspice, outside signoff, on the present design at tt. Each ran one conversion in state A after a wait cut to 12 cycles, with the logic's first mode set to temperature, grounded or supply in a test build (temperature, grounded and supply at tt and 27 C, temperature and grounded at tt and −40 and 85 C, grounded and supply at ss_cold and ff_hot with 3.3 V; 3400 to 3900 s of one thread each, up to eleven runs sharing eight cores). A reading combines the temperature and grounded runs at the same temperature. The first landing's runs on the first clock generator read +5.96 C at 27 C; the source-follower gap resets that caused it are mended (doc/failures.md, "The whole-circuit reading is 6 C high").
 
 ## Use
 

@@ -15,13 +15,15 @@ ngspice's bypass option changes nothing for the OSDI devices. The whole circuit 
 
 ## Whole circuit
 
-The sequence deck (benches/sequence.sp) simulates the five blocks on transistors, the seven sg13g2_buf_2 output buffers and the control logic in Icarus through d_cosim. Its time steps are set by reltol=1e-4 and chgtol=1e-14, the loosest settings at which the whole circuit converges (doc/failures.md, "Looser time steps stop at the clock generator's edges").
+The sequence deck (benches/sequence.sp) simulates the five blocks on transistors, the seven sg13g2_buf_2 output buffers and the control logic in Icarus through d_cosim. Its time steps are set by reltol=1e-4 and chgtol=1e-14, the loosest settings at which the whole circuit converges (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave").
 
 | part of the run | cost | run that measured it |
 |---|---|---|
 | wait cycle (phases static, clock input toggling) | about 2.8 s a cycle | sequence deck at tt, −40 C, stopped by 'timestep too small' at 66 µs with reltol=5e-4 (185 s for the 66 µs of power-up and wait) |
 | converting cycle | about 27.6 s a cycle, about 1100 accepted points | run A of the README: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
-| one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the two lines above | none complete |
+| converting cycle of the present design | 3400 to 3900 s for 143 µs, 14 µs of power-up and a 12-cycle wait and 129 converting cycles, so about 27 s a cycle | runs C of the README: eleven single conversions at tt, ss_cold and ff_hot, sharing eight cores |
+| converting cycle at reltol=1e-4, chgtol=1e-14, xtrtol=7 and a 50 ns step limit | 13.6 s a cycle: 582 accepted points, 3019 iterations, 4.5 ms an iteration, 28% of the steps rejected | the sequence deck with a 4-cycle wait outside signoff, five converting cycles (7 to 12 µs) at tt and 27 C; the same settings stop the sequence deck at 105.5 µs (27 C) and 68.5 µs (−40 C) |
+| one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the lines above | none complete |
 
 The plan allows 20 minutes, about 2.5 s a converting cycle. The sequence bench is therefore stopped after 20 minutes, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit.
 
@@ -38,6 +40,11 @@ The clock generator must therefore cost few devices and converge at reltol=1e-3 
 | 1 | first blocks, reltol=1e-4, chgtol=1e-14, trtol=1 | about 28 s a converting cycle; every run stopped at the 20-minute limit of the bench |
 | 2 | first blocks, reltol from 3e-4 to 1e-3, chgtol=1e-13, xtrtol=7, Backward Euler, decoupling, gmin | 'timestep too small' within the first converting cycles at every setting |
 | 3 | either front end, draft clock generator of 146 MOS, reltol=1e-4 through power-up and the wait, then reltol=1e-3, chgtol=1e-13, xtrtol=7, step limits of 10 to 50 ns | 'timestep too small' 73 ns after the first converting clk edge, at the φ2a delay |
+| 4 | present blocks, reltol=1e-4, chgtol=1e-14, xtrtol=7, 50 ns step limit (trtol=7 where the deck forced 1) | 13.6 s a converting cycle, half of attempt 1, but 'timestep too small' at 105.5 µs (27 C) and 68.5 µs (−40 C) |
+| 5 | draft clock generator of 148 MOS with slow first stages (not in the project), reltol=1e-3, chgtol=1e-13, xtrtol=7, step limits of 5 to 50 ns | its own clocks bench runs 30 cycles at every corner; with the integrators as its load it stops at the first events after run rises |
+| 6 | the clocks bench alone under the deck options listed in doc/failures.md | none but reltol=1e-4 with trtol=7 or less lets it run through |
+
+A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retry starts every OSDI device at the failed iterate, and the run never leaves the NaN that follows (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave"). Loose step control pays only when no step it takes can cross an event of the circuit unresolved. The blocks with source-driven phases meet that; the clock generator, whose events fall between the breakpoints of the sources, does not yet. The sequence therefore keeps attempt 1's settings, and its rows stay in signoff/pending with the best figures of runs C of the README.
 
 ## CI
 

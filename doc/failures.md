@@ -96,10 +96,19 @@ With the new comparator, the operating point at t = 0 (logic disabled, bias core
 ### The first comparator decided one cycle late
 With the first comparator, every decision in the whole circuit matched the sum of u1 and u2 of the cycle before, so the loop swung to ±0.6 V. The comparator with the preamplifier decides on the current cycle, and u1 and u2 then stay within 0.2 V of vcm.
 
-### Looser time steps stop at the clock generator's edges
-The whole-circuit run costs about 28 s of one thread a converting cycle at reltol=1e-4, about 3 h for the sequence. Every looser setting stops with 'timestep too small', and the message always names xcore_qa1, the first npn13G2 of the netlist. The name does not point at the fault: with `set ngdebug` the solution is NaN when the run stops, and the same message names a node of vdda when the front end is replaced by ideal sources and no npn13G2 is left. The stops fall on the clock generator's own events. With a rewritten draft of the clock generator (146 MOS, not in the project) and the front end of either version, the sequence deck at reltol=1e-4 up to 60 µs and reltol=1e-3 after it stopped 73 ns after the rising clk edge of the first converting cycle (66.07 µs), when the ramp of its φ2a delay reached the first inverter. Neither reltol=5e-4, abstol=1e-9, vntol=1e-5, a 20 pF decoupling capacitor on VDDA, an ideal supply nor a 10 ns step limit moved that stop by more than one cycle.
+### Looser time steps end in a NaN that the run cannot leave
+The whole-circuit run costs about 28 s of one thread a converting cycle at the deck's settings (reltol=1e-4, chgtol=1e-14, trtol forced to 1 by the XSPICE devices, 10 ns step limit), about 3 h for the sequence. Every looser setting stops with 'timestep too small'. The message always names xcore_qa1, the first npn13G2 of the netlist, or the node clk, the first node of the clocks bench; neither points at the fault. With `set ngdebug` the solution is NaN when the run stops, and it stays NaN while the step falls from nanoseconds to 6e-21 s.
 
-The analog blocks themselves converge at reltol=1e-3. The same integrators, comparator and front end, with the control logic in d_cosim and the phases from XSPICE gates through dac_bridge (a deck outside the project), completed a temperature, grounded and supply conversion at tt and 27 C with reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit: 252 accepted points and 1.85 s of one thread a converting cycle. Its codes (D_T 4240, D_G 2121, D_S 4169) moved by at most one count against chgtol=1e-14, and μT' = 0.51357 lies 0.03% above 16·ΔVBE/Vref of the front end's operating point.
+Cause, as far as the runs and the simulator's source show it. Every MOS of the kit is PSP 103 through OSDI, and ngspice evaluates an OSDI device at the last Newton iterate (CKTrhsOld, src/osdi/osdiload.c), where its own devices start a time step from their predicted state. When Newton does not converge, dctran.c cuts the step by eight but leaves CKTrhsOld at the failed iterate. The retry therefore starts every MOS at the point where the last attempt broke off, and once one iterate has run away the NaN is never left. So one non-convergence at a long step ends the run, and a setting is usable only if no step it takes ever fails to converge.
+
+What the failure needs and what it does not, from the clocks bench at tt (10 µs, 5 ns step limit) and a bench of the front end, the integrators, the comparator and the clock generator with its logic inputs from sources (benches outside the project):
+- The clocks bench stops in the first microseconds at reltol=1e-3, 5e-4 and 2e-4, with trtol=1, with reltol=1e-4 and trtol=30 or 70, with Backward Euler, trapezoidal integration, abstol=1e-9, vntol=1e-3, gmin=1e-9, rshunt from 1e6 to 1e12 Ω, the KLU solver, pivrel up to 0.5, and with ideal capacitors and resistors in place of cap_cmim and rppd. It runs through at reltol=1e-4 with trtol=7. So the step length decides, not the convergence test.
+- Removing parts of the clock generator moves the stop but does not end it. A delta-debugging search over its 108 device lines, judged on three runs each, came down only to 23 lines that still hold the φ2a delay, the gap delay and parts of five latches. The stops fall on its own events (the ramp of the φ2a delay reaching its first inverter, the φ1 lines falling), where a whole chain of stages switches within one step.
+- A draft clock generator of 148 MOS, not in the project, with a weak first stage loaded by 50 fF after each ramp, every pull-down a stack to VSS and the decode gated by the 3.3 V φ1 and φ2 lines, runs through 30 cycles of the clocks bench at reltol=1e-3 at tt, ss_cold and ff_hot with 5 ns steps. With the integrators as its load it stops again 45 ns after run rises (integrator2 in place) or at 11.7 µs (integrator1 in place), and with both integrators replaced by capacitors it runs through. Its Ci1 delay is also 223 ns at ss_cold, against the 200 ns of the timing table.
+- The analog blocks alone converge at reltol=1e-3. The same integrators, comparator and front end, with the control logic in d_cosim and the phases from XSPICE gates through dac_bridge (a deck outside the project), completed a temperature, grounded and supply conversion at tt and 27 C with reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit: 252 accepted points and 1.85 s of one thread a converting cycle. Its codes (D_T 4240, D_G 2121, D_S 4169) moved by at most one count against chgtol=1e-14, and μT' = 0.51357 lies 0.03% above 16·ΔVBE/Vref of the front end's operating point. Those phases change at breakpoints of the sources, where the simulator restarts with short steps; the clock generator's own events come at times the simulator cannot foresee.
+- reltol=1e-4 with chgtol=1e-14, xtrtol=7 and a 50 ns step limit costs 13.6 s a converting cycle (582 accepted points, 3019 iterations, 4.5 ms an iteration) but also stops: at 105.5 µs at 27 C and at 68.5 µs at −40 C.
+
+The fix is not in a deck option. The clock generator has to be built so that no step of a loose setting can cross one of its events unresolved: few stages that switch at a time, first stages whose output moves slowly enough for the error estimate to shorten the step before the fast stages follow, and no event far from the clk edges other than the φ2a delay. Until a design shows that on its real loads, the sequence deck keeps the settings that converge.
 
 The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during the reset slew and at bias turn-on. In benches/frontend_load.sp with a 50 ns step limit these nodes stop the run at ss_cold; 50 fF on each fold node removes most of those stops on a copy but cuts integrator2's phase margin from 76.6° to 54.9° at ff_hot, so it is not in the design yet.
 
@@ -107,7 +116,7 @@ The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during t
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs C), reads −0.60 C at 27 C, −0.39 C at −40 C and −0.98 C at 85 C; μT' lies 0.15% below 16·ΔVBE/Vref at 27 C.
 
 ## Control logic in ngspice
 

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 RTL := rtl/tsmon_control.sv benches/cosim/control_cosim.sv
 
-.PHONY: all rtl run test pytest signoff constants benches bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load clean
+.PHONY: all rtl run test pytest signoff constants crossings benches bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ signoff: rtl
 constants:
 	$(PYTHON) tools/fit_constants.py
 
+# once, outside CI: the shortest benches at the crossings of the ranges, recorded in doc/crossings.md
+crossings: rtl
+	$(PYTHON) tools/crossings.py
+
 benches: bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load
 
 bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load: bench-%:
@@ -34,3 +38,24 @@ bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load: ben
 
 clean:
 	rm -rf build
+
+# layout of integrator1
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: layout/integrator1.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(PYTHON) layout/integrator1.py > build/layout/integrator1.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) integrator1.tcl > integrator1.log 2>&1
+	@grep -q "problems occurred" build/layout/integrator1.log && { grep "CIF error" build/layout/integrator1.log | sort | uniq -c; exit 1; } || true
+	@test -s $@
+
+layout-png: build/layout/integrator1.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< integrator1 layout/integrator1.png 1000
+
+signoff: layout

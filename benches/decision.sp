@@ -3,8 +3,20 @@ comparator decision time, polarity over the input range, and kickback
 vdda vdda 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* common mode as the front end sets it, 1.32 V at 3.0 V and 1.48 V at 3.6 V
-.param vcmv = {1.4 + (vdd - 3.3)*0.8/3}
+* front end at code 16 on a supply of its own, so that i(vdda) is the comparator alone
+vfe vdda_fe 0 {vdd}
+ren vdda_fe en 10k
+rswap swap 0 10k
+rtrim4 vdda_fe trim4 10k
+rtrim3 trim3 0 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+xfe vdda_fe 0 en swap trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm_fe ibias_ota1 ibias_ota2 ib frontend
+xbank_l vbe_l 0 cap_cmim w=18.3u l=18.3u
+xbank_r vbe_r 0 cap_cmim w=18.3u l=18.3u
+xload_ota1 ibias_ota1 ibias_ota1 vdda_fe vdda_fe sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_ota2 ibias_ota2 ibias_ota2 vdda_fe vdda_fe sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cmp_clk as the clock generator drives it, one decision a microsecond from 0.3 us
 vclk clksrc 0 pulse(0 {vdd} 0.3u 1n 1n 200n 1u)
@@ -15,8 +27,9 @@ rclk clksrc cmp_clk 1k
 * decisions alternate in sign, so every decision toggles cmp against the held state.
 * the sums are -0.2 V, then +-2 mV and +-1 mV at the centre, +-2 mV with u1 at +-0.35 V, +-2 mV with u2 at +-0.5 V,
 * and last u1 and u2 each at vcm + 0.6 V and vcm - 0.45 V.
-vu1rest u1rest 0 {vcmv}
-vu2rest u2rest 0 {vcmv}
+* the rest levels are set to the operating point of vcm before the transient.
+vu1rest u1rest 0 1.4
+vu2rest u2rest 0 1.4
 vu1 u1src u1rest pwl(0.00u 0.000 0.50u 0.000 0.51u 0.000 0.82u 0.000 0.83u 0.000 1.50u 0.000
 + 1.51u 0.000 1.82u 0.000 1.83u 0.000 2.50u 0.000 2.51u 0.000 2.82u 0.000
 + 2.83u 0.001 3.50u 0.001 3.51u 0.000 3.82u 0.000 3.83u -0.001 4.50u -0.001
@@ -34,16 +47,17 @@ vu2 u2src u2rest pwl(0.00u -0.200 0.60u -0.200 0.61u 0.002 1.60u 0.002 1.61u -0.
 + 8.61u 0.500 9.60u 0.500 9.61u 0.500 10.60u 0.500 10.61u -0.500 11.60u -0.500
 + 11.61u -0.500 12.60u -0.500 12.61u -0.450 13.60u -0.450 13.61u 0.448 14.60u 0.448
 + 14.61u 0.600 15.60u 0.600 15.61u -0.450)
-vvcm vcmsrc 0 {vcmv}
 ru1 u1src u1 10k
 ru2 u2src u2 10k
-rvcm vcmsrc vcm 10k
-ibias ib 0 1u
+vvcm vcm_fe vcm 0
 
-* loop-filter outputs and the decoupled common mode
+* loop-filter outputs and wire loads of the top cell
 xcu1 u1 0 cap_cmim w=25.8u l=25.8u
 xcu2 u2 0 cap_cmim w=25.8u l=25.8u
-xcvcm vcm 0 cap_cmim w=36.5u l=36.5u
+xw_vcm vcm 0 cparasitic c=20f
+xw_ib ib 0 cparasitic c=10f
+xw_vbe_l vbe_l 0 cparasitic c=25f
+xw_vbe_r vbe_r 0 cparasitic c=25f
 
 xdut vdda vddl 0 u1 u2 vcm ib cmp_clk cmp comparator
 
@@ -51,12 +65,15 @@ xdut vdda vddl 0 u1 u2 vcm ib cmp_clk cmp comparator
 xload cmpbuf cmp vddl 0 sg13g2_buf_2
 xwcmp cmp 0 cparasitic c=5f
 
-.tran 5n 17.4u
-.save v(cmp_clk) v(cmp) v(vdda) v(vddl) i(vdda) i(vu1) i(vu2) i(vvcm)
+.save v(cmp_clk) v(cmp) v(vdda) v(vddl) v(vcm) i(vdda) i(vu1) i(vu2) i(vvcm)
 
 .control
 set num_threads=1
-run
+op
+let vcm_op = v(vcm)
+alter vu1rest dc = $&vcm_op
+alter vu2rest dc = $&vcm_op
+tran 5n 17.4u
 let vh = v(vdda)[0]/2
 let lh = v(vddl)[0]/2
 let count = 17

@@ -8,32 +8,44 @@ vlo lo_src 0 0
 rlo lo_src lo 1k
 .ends lines
 
-* one integrator1 with its own pair, common mode and bias, loaded by integrator2 and the comparator gates
-.subckt stage vdda ph1a ph1a_b phci phci_b pa_r pa_l pb_r pb_l pc_l pc_g pv_vb pv_g ph2s ph2s_b ph1 ph1_b prst prst_b out fb az
-vref bias 0 3.3
-rbe_l bias vbe_l 1.3meg
-rbe_r bias vbe_r 260k
-xql vbe_l vbe_l 0 0 npn13G2 nx=4
-xqr vbe_r vbe_r 0 0 npn13G2 nx=4
-vvcm vcm_src 0 1.4
-rvcm vcm_src vcm 20k
-cvcm vcm 0 2p
-rb ib 0 {(vdd-0.9)/2u}
-rc ic 0 {(vdd-0.9)/1u}
+* one integrator1 with its own front end, loaded by integrator2 and the comparator
+* each copy has its own front end, because a shared vcm carries the injection of every other copy
+.subckt stage vdda vddl ph1a ph1a_b phci phci_b pa_r pa_l pb_r pb_l pc_l pc_g pv_vb pv_g ph2s ph2s_b ph1 ph1_b prst prst_b cmp_clk out fb az
+ren vdda en 10k
+rswap swap 0 10k
+rtrim4 vdda trim4 10k
+rtrim3 trim3 0 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+xfe vdda 0 en swap trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm ib ic icmp frontend
 xdut vdda 0 vbe_l vbe_r vcm ib ph1a ph1a_b phci phci_b pa_r pa_l pb_r pb_l pc_l pc_g pv_vb pv_g out fb az integrator1
 xload vdda 0 out vcm ic ph2s ph2s_b ph1 ph1_b prst prst_b u2 integrator2
-xgate1 0 out 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgate2 0 out 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcmp vdda vddl 0 out u2 vcm icmp cmp_clk cmp comparator
+xload_cmp cmp_seen cmp vddl 0 sg13g2_buf_2
+
+* wire loads of the top cell
+xw_vbe_l vbe_l 0 cparasitic c=25f
+xw_vbe_r vbe_r 0 cparasitic c=25f
+xw_vcm vcm 0 cparasitic c=20f
+xw_u1 out 0 cparasitic c=10f
+xw_u2 u2 0 cparasitic c=8f
+xw_ib ib 0 cparasitic c=10f
+xw_ic ic 0 cparasitic c=10f
+xw_icmp icmp 0 cparasitic c=10f
+xw_en en 0 cparasitic c=5f
+xw_swap swap 0 cparasitic c=5f
 .ends stage
 
 vdda vdda 0 {vdd}
+vddl vddl 0 {vlogic}
 
 * phi2 loop with bs = 0, probe at fb
 * the auto-zero switch stays closed and az returns to out through a choke and a dc source,
 * which gives the summing node the operating point that its charge sets in phi2. above 1 hz the choke is open.
 * integrator2 samples u1 and is held in reset, so its own loop has an operating point.
 xl2 hi2 lo2 lines
-xs2 vdda hi2 lo2 hi2 lo2 lo2 hi2 lo2 hi2 lo2 hi2 hi2 hi2 hi2 lo2 lo2 hi2 hi2 lo2 out2 fb2 az2 stage
+xs2 vdda vddl hi2 lo2 hi2 lo2 lo2 hi2 lo2 hi2 lo2 hi2 hi2 hi2 hi2 lo2 lo2 hi2 hi2 lo2 lo2 out2 fb2 az2 stage
 vp2 fb2 out2 dc 0 ac 1
 ip2 0 out2 dc 0 ac 0
 lch2 out2 azc2 1e12
@@ -41,19 +53,19 @@ vsh2 azc2 az2 0
 
 * the same with u1 held 0.6 V above and below vcm, for the gain at the ends of the range
 xl3 hi3 lo3 lines
-xs3 vdda hi3 lo3 hi3 lo3 lo3 hi3 lo3 hi3 lo3 hi3 hi3 hi3 hi3 lo3 lo3 hi3 hi3 lo3 out3 fb3 az3 stage
+xs3 vdda vddl hi3 lo3 hi3 lo3 lo3 hi3 lo3 hi3 lo3 hi3 hi3 hi3 hi3 lo3 lo3 hi3 hi3 lo3 lo3 out3 fb3 az3 stage
 vp3 fb3 out3 dc 0 ac 1
 lch3 out3 azc3 1e12
 vsh3 azc3 az3 0.6
 xl4 hi4 lo4 lines
-xs4 vdda hi4 lo4 hi4 lo4 lo4 hi4 lo4 hi4 lo4 hi4 hi4 hi4 hi4 lo4 lo4 hi4 hi4 lo4 out4 fb4 az4 stage
+xs4 vdda vddl hi4 lo4 hi4 lo4 lo4 hi4 lo4 hi4 lo4 hi4 hi4 hi4 hi4 lo4 lo4 hi4 hi4 lo4 lo4 out4 fb4 az4 stage
 vp4 fb4 out4 dc 0 ac 1
 lch4 out4 azc4 1e12
 vsh4 azc4 az4 -0.6
 
 * phi1 loop, probe at az, ci1 open, integrator2 transferring and held in reset
 xl1 hi1 lo1 lines
-xs1 vdda hi1 lo1 lo1 hi1 hi1 lo1 hi1 lo1 lo1 hi1 hi1 lo1 lo1 hi1 hi1 lo1 hi1 lo1 out1 fb1 az1 stage
+xs1 vdda vddl hi1 lo1 lo1 hi1 hi1 lo1 hi1 lo1 lo1 hi1 hi1 lo1 lo1 hi1 hi1 lo1 hi1 lo1 lo1 out1 fb1 az1 stage
 vp1 az1 out1 dc 0 ac 1
 ip1 0 out1 dc 0 ac 0
 

@@ -109,8 +109,8 @@ A review of the first whole-circuit landing read every netlist and bench and ran
    * - 15
      - serious
      - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
-     - Every gap reset and the set devices of ph1a_b and phci_b are series stacks to VSS (done). The remaining devices with a source on a logic node go with the rewrite of the clock generator (open).
-     - ``make bench-clocks`` at every corner for the timing. Single whole-circuit conversions outside signoff (README, runs C) read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
+     - Every line of the clock generator is now a latch whose two sides are pulled to VSS by complementary NMOS networks, decoded from the windows p1 and p2 and the controls with their complements, so one side is always held low and no source sits on a logic node (done).
+     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. Single whole-circuit conversions outside signoff (README, runs C) read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
    * - 16
      - serious
      - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
@@ -120,12 +120,12 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The clocks, decision, charge and frontend benches gate nothing, so a clock generator that overlaps its phases or a comparator of the wrong polarity passes CI.
      - Their figures become rows of signoff/tsmon.toml.
-     - Open, listed in signoff/pending.
+     - Rows on the clocks bench (gap, leads, Ci1 opening, auto-zero gap, cmp_clk and φ2s edges, level errors, missing edges) and on the decision bench (polarity errors, glitches, failed measures) at every corner. The charge and frontend rows are open, listed in signoff/pending.
    * - 18
      - serious
      - The ota, charge, loops and decision benches bias the blocks with resistors and an ideal vcm, so the OTA's unity-gain frequency at ss_cold reads 15.4 MHz against 11.5 MHz with the real bias.
      - Every block bench takes vcm and its bias currents from the real front end.
-     - Open, listed in signoff/pending.
+     - The ota, charge and decision benches and the mismatch benches do, each copy on its own front end. The integrator2 copies of the loops bench still have an ideal vcm (open, listed in signoff/pending).
    * - 19
      - moderate
      - Integrator1 leaks about 1.3e-3 of u1 a cycle at ss_cold, most likely through the Ci1 switch.

@@ -264,24 +264,4 @@ xci36 sum plate cap_cmim w=1.775u l=1.775u
 xci37 sum plate cap_cmim w=1.775u l=1.775u
 xci38 sum plate cap_cmim w=1.775u l=1.775u
 xci39 sum plate cap_cmim w=1.775u l=1.775u
-
-* wire loads
-xw_sum sum VSS cparasitic c=12f
-xw_plate plate VSS cparasitic c=4f
-xw_bot_a bot_a VSS cparasitic c=8f
-xw_bot_b bot_b VSS cparasitic c=8f
-xw_bot_c bot_c VSS cparasitic c=2f
-xw_bot_v bot_v VSS cparasitic c=1f
-xw_out out VSS cparasitic c=5f
-xw_fb fb VSS cparasitic c=2f
-xw_az az VSS cparasitic c=2f
-xw_tail tail VSS cparasitic c=2f
-xw_fold_l fold_l VSS cparasitic c=2f
-xw_fold_r fold_r VSS cparasitic c=2f
-xw_mirror mirror VSS cparasitic c=2f
-xw_top_l top_l VSS cparasitic c=1f
-xw_top_r top_r VSS cparasitic c=1f
-xw_ibias ibias VSS cparasitic c=2f
-xw_vbnc vbnc VSS cparasitic c=2f
-xw_vbpc vbpc VSS cparasitic c=2f
 .ends integrator1

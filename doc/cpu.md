@@ -11,7 +11,7 @@ Device evaluation is about 80% of a whole-circuit run, and the matrix size does 
 | sg13_hv_nmos (and every other MOS of the kit) | PSP 103 through OSDI | about 11 µs |
 | npn13G2 | VBIC, built in | about 5.5 µs |
 
-ngspice's bypass option changes nothing for the OSDI devices. The whole circuit holds 321 MOS (clockgen 137, the eight sg13g2_buf_2 of the logic 32, front end 69, integrator1 32, integrator2 25, comparator 26) and 13 npn13G2, so an iteration costs about 3.6 ms, and a converting cycle costs that times its accepted points and its iterations a point.
+ngspice's bypass option changes nothing for the OSDI devices. The whole circuit holds 349 MOS (clockgen 165, the eight sg13g2_buf_2 of the logic 32, front end 69, integrator1 32, integrator2 25, comparator 26) and 13 npn13G2, so an iteration costs about 3.9 ms, and a converting cycle costs that times its accepted points and its iterations a point.
 
 ## Whole circuit
 
@@ -31,7 +31,7 @@ The plan allows 20 minutes, about 2.5 s a converting cycle. The sequence bench i
 
 The analog blocks alone reach the budget at loose step control. A deck outside the project with the integrators, the comparator, the front end and the logic on transistors, but with its phases made by XSPICE gates and dac_bridge in place of the clock generator, converted a temperature, grounded and supply sequence at tt and 27 C in 730 s for 395 cycles: 1.85 s a cycle, 252 accepted points and 3.3 iterations a point, at reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit. Its edges cost about 20 points each, in six groups a cycle: the rising clk edge with the comparator's decision, the Ci1 opening with the auto-zero and the φ2 lines, the φ1 lines, the falling clk edge with the auto-zero opening and Ci1 joining, the φ1 lines falling and the φ2 lines rising.
 
-The clock generator must therefore cost few devices and converge at reltol=1e-3 with trtol=7 on its real loads. At 3.6 ms an iteration the whole circuit needs about 2.9 s a cycle even at 252 points, so the MOS count has to fall as well, to about 250 in all for 2.5 s a cycle.
+The clock generator must therefore cost few devices and converge at reltol=1e-3 with trtol=7 on its real loads. At 3.9 ms an iteration the whole circuit needs about 3.2 s a cycle even at 252 points, so the MOS count has to fall as well, to about 250 in all for 2.5 s a cycle.
 
 ## Attempts at a complete sequence run
 
@@ -43,8 +43,10 @@ The clock generator must therefore cost few devices and converge at reltol=1e-3 
 | 4 | present blocks, reltol=1e-4, chgtol=1e-14, xtrtol=7, 50 ns step limit (trtol=7 where the deck forced 1) | 13.6 s a converting cycle, half of attempt 1, but 'timestep too small' at 105.5 µs (27 C) and 68.5 µs (−40 C) |
 | 5 | draft clock generator of 148 MOS with slow first stages (not in the project), reltol=1e-3, chgtol=1e-13, xtrtol=7, step limits of 5 to 50 ns | its own clocks bench runs 30 cycles at every corner; with the integrators as its load it stops at the first events after run rises |
 | 6 | the clocks bench alone under the deck options listed in doc/failures.md | none but reltol=1e-4 with trtol=7 or less lets it run through |
+| 7 | clock generator without the snapping delay stages (137 MOS, not in the project), reltol=1e-4 through power-up and the wait, then reltol=1e-3, chgtol=1e-15, xtrtol=7 and a 10 ns step limit, switched in the deck's control script | its clocks bench runs through at reltol=1e-3; a whole-circuit run converted 25 cycles at 9.2 s a cycle (460 accepted points, six runs sharing eight cores), but full sequences stopped with 'timestep too small' at 68.2 µs and 71.5 µs with two tunings of the delays, and chgtol=1e-14 or a step limit of 20 or 50 ns stopped within the first converting cycle |
+| 8 | the present clock generator (165 MOS, complementary networks on every line), settings of attempt 7 | 27 converting cycles at 14.5 s a cycle, then 'timestep too small' at 93.1 µs, 127 ns after a rising clk edge, where the φ2a delay node crosses its inverter's threshold |
 
-A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retry starts every OSDI device at the failed iterate, and the run never leaves the NaN that follows (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave"). Loose step control pays only when no step it takes can cross an event of the circuit unresolved. The blocks with source-driven phases meet that; the clock generator, whose events fall between the breakpoints of the sources, does not yet. The sequence therefore keeps attempt 1's settings, and its rows stay in signoff/pending with the best figures of runs C of the README.
+A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retry starts every OSDI device at the failed iterate, and the run never leaves the NaN that follows (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave"). Loose step control pays only when no step it takes can cross an event of the circuit unresolved. The blocks with source-driven phases meet that; the clock generator, whose events fall between the breakpoints of the sources, does not yet. Attempts 7 and 8 show that removing the regenerative snaps moves the stops to the plain threshold crossings of the RC delays, and that a run of a few tens of cycles at a loose setting proves nothing about a whole sequence. The sequence therefore keeps attempt 1's settings, and its rows stay in signoff/pending with the best figures of runs C of the README.
 
 ## CI
 

@@ -109,6 +109,8 @@ With a1 = 0.25 and a2 = 0.5, the weights k1 = 2/a1 and k2 = 1/(a1·a2) are equal
 
 While run is low, φ1, φ1a and rst are forced on, every φ2 term is off and cmp_clk is low.
 
+The phases come from the two clk edges through three RC delays on VDDL: x, which sets the Ci1 opening after the rising edge and is emptied at the falling edge, then a1 for the lead of φ1a and φ2a, then a3 for the non-overlap gap. Each RC node drives a plain inverter with no feedback. The bottom-plate lines are decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, together with bs, mode0, mode1 and their complements. Every 3.3 V line is a cross-coupled PMOS pair whose two sides are pulled to VSS by complementary hv NMOS networks driven from VDDL, so one side is always held low, and no transistor has its source on a logic node.
+
 ## Timing
 
 A cycle starts at the rising clk edge. The comparator decides at that edge on u1, which has settled in φ2 with Ci1 still in the loop, and on u2, which holds from φ1. φ2 does not end at the clk edge. Ci1 stays in the loop for at least 100 ns after it, so that the kickback of the comparator and the charge of the second-integrator sampling switch have settled before Ci1 is opened.

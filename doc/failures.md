@@ -54,8 +54,17 @@ NMOS-only switches at vcm put about 1 fC a cycle on Ci2 and moved u2 by 27 mV a 
 ### Loop probes that shared sources
 Copies of the loop in one bench that shared vcm, u1 or phase lines picked up the injection of another copy and showed wrong margins. Each copy now has its own sources, and the phase is taken relative to its value at 100 Hz.
 
-### Settling of integrator1 not within 100 ns
-u1 reaches 1e-4 of a full step 254 to 402 ns after the start of φ2, and 106 to 125 ns after the kick of the comparator edge. The time constant is about C_in/gm (1.2 pF over 90 µS), and u1 follows vcm with a gain of 1/β. The phase timing keeps Ci1 in the loop for 105 to 195 ns after the comparator edge, so the margin is thin. A stiffer vcm is the nearest fix, and it is still open.
+### Settling read against the decision
+The charge bench measured the settling of u1 against its own value at the comparator decision and at the Ci1 opening, so neither time could exceed its window. A copy of integrator1 now keeps Ci1 in the loop after the Ci1 opening of a full-scale bs = 1 cycle, and its u1 1 µs later is the final value (benches/charge.sp, settle_error_frac).
+
+### Charge that ngspice loses on a node of many cap_cmim units
+With Ci1 held in the loop and every input static, u1 kept falling by about 56 µV/µs (11 pA into the summing node) at tt. The devices on the summing node leak only fA at those voltages. A node with 200 cap_cmim units to fixed sources and nothing else drifts the same way, in proportion to its voltage and independent of reltol, abstol, chgtol and the step, while 200 plain capacitors do not drift. It is rounding in the 55 mΩ series resistor of the kit's cap_cmim. gear, trap, KLU and maxord=1 gave 56, 27, 185 and 205 µV/µs on the same circuit. The settling measure takes the final value from a line through two late points of u1, which gave −3.3e-4 and −3.2e-4 with gear and maxord=1, and prints the drift apart (final_drift_frac). Charges of integrator1 below about 0.01 fC a cycle are within this error.
+
+### Mode charge measured in sequence
+The first mismatch_charge deck ran integrator1 in temperature mode for five cycles and then in grounded mode, and read a mode difference of −0.29 fC at tt on the extracted cell. The charge of the extracted cell depends on u1, which walked 10 mV a cycle, so the difference came from u1 and not from the mode. The modes now alternate T, T, G, G, T, which puts both at the same mean u1, and the difference is 0.0001 fC.
+
+### vcm has a 200 ns tail
+u1 at the Ci1 opening of a full-scale bs = 1 cycle is 3.3e-4 of the step from its final value at tt on the schematic. The OTA itself has settled: sum − vcm moves by 0.5 µV after the opening. vcm is still 9 µV above its final value. The φ2 edges kick vcm by up to 0.6 mV, the kick reaches ref_top and ref_bot through the gates of the vcm followers, and ref_mid, which sits behind the 1545 µm rppd of the reference chain, returns with a time constant of about 200 ns. u1 follows the summing node with a gain of about 5.7. Not fixed in spice/frontend.spice. A 1 pF cap_cmim (26 µm square) across xref_r lets the npn diode take the kick with a time constant near 30 ns and leaves the operating point alone: in a private copy at tt it cut the vcm residual at the opening from 9.3 to 0.34 µV and the settling error from −3.3e-4 to −2.2e-5 of the step.
 
 ### Open-loop gaps of integrator1
 With the first phase timing, the OTA of integrator1 had no feedback for 20 to 40 ns between φ1a and φ2a, and u1 swung to 2.7 to 3.4 V in every gap. Its recovery cost settling time and many small time steps. The auto-zero switch now closes 2 to 10 ns after Ci1 opens, and Ci1 joins 2 to 10 ns after the auto-zero switch opens. Ci1 floats in between, so its charge does not depend on that timing.
@@ -80,13 +89,48 @@ The hold latch loaded the StrongARM nodes unevenly with its stored state, which 
 ## Clock generator
 
 ### φ2a too late
-The gate that reads the slow RC node switches near 0.6·VDDL, and the node never fully charged, so φ2a fell 235 ns after the clk edge at tt. The resistor was lowered from 137 kΩ to 73 kΩ.
+The gate that reads the slow RC node switches near 0.6·VDDL, and the node never fully charged, so φ2a fell 235 ns after the clk edge at tt. The resistor was lowered from 137 kΩ to 91 kΩ.
 
 ### Level shifters too slow at ss_cold
 Shifter PMOS of 0.3/0.8 µm were nearly as strong as an NMOS driven from 1.08 V, and the gap went to −1.2 ns at ss_cold. Longer PMOS (0.3/2 µm) and a stronger discharge of the delay node fixed it.
 
+### Delay stages that snapped inside one time step
+The lead and gap delays read their RC node through an inverter with a feedback resistor from its output, and the φ2a delay node x had a PMOS that pulled it up once its inverter switched. Each snap is a regenerative event that happens inside one time step. At reltol=1e-3 the clocks bench stopped at the snap of the gap delay (xd3) 160 ns after a rising clk edge, and the whole circuit stopped at the same snaps. Every RC node now drives a plain inverter. Without the feedback the nodes cross the threshold later, so the lead resistor went from 35 kΩ to 45 kΩ and the gap resistor from 80 kΩ to 100 kΩ, which keeps the gap at 16.9 to 27.1 ns and the lead at 5.4 to 8.7 ns over the corners (`make bench-clocks`). The clocks bench now runs through at reltol=1e-3 (480 accepted points a cycle against 915 at reltol=1e-4).
+
+### Lines that must be low were held by charge alone
+Each 3.3 V line is a cross-coupled PMOS pair, and its NMOS set and reset networks did not cover every state. In φ2 with bs low neither network of pa_r conducted, so pa_r stayed low only on its own charge, and ph1a, phci, prst, pv_vb and ph1 floated in the same way for part of a cycle. The bottom-plate lines are now decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, and the two networks of every latch are complements of each other, so one side is always pulled to VSS. The controls get their complements from inverters, and no source sits on a logic node. The clock generator grew from 137 to 165 MOS.
+
 ### Reset race
 rst changes just after the falling clk edge while φ1 is still high, which gave a short extra prst pulse. The reset term is gated by clk.
+
+## Layout of integrator1
+
+### Unit capacitor from Magic's generator
+Magic's cap_cmim generator clamps w and l to 2.00 µm, so the 1.775 µm unit cannot come from it. The script paints the unit itself (metal5, mimcap, mimcc, metal6).
+
+### Missing via cuts
+The GDS lacked 176 via cuts, because via regions centred on half-grid points rounded down to 0.195 µm and Magic found no room for a contact. Centres are snapped to the grid first, and every via region is 0.21 µm.
+
+### MIM enclosure off the grid
+MIM.c failed on 291 units. A 1.775 µm MIM placed by its centre has its edges on half-grid points. Units are now placed by the lower-left corner of the MIM.
+
+### No Vmim cut in the contact region
+MIM.h failed on every unit, because a mimcc region of 1.055 µm holds no Vmim cut with its 0.36 µm border. The contact region is the MIM less 0.1 µm.
+
+### Thick-oxide markers between narrow devices
+TGO.f failed at the 0.3 µm wide devices, whose grown markers left strips 0.84 µm tall between neighbours. The far sides of all devices of a row are aligned 1.3 µm from the tap strip, so the markers merge into one region.
+
+### Small gate pads and line ends
+M1.d failed on the gate pads of the 0.45 µm devices, and V2.c1 and M4.c1 where lines ended exactly on a track. Pads are at least 0.43 µm wide, and every line runs 0.2 µm past its track centre.
+
+### Top-metal notches at the spare units
+TM1.a and TM1.b failed at the spare corner units, whose stubs covered only the gap and left a 0.04 µm notch against the contact metal. The stubs cover both units.
+
+### Cv coupled more to the summing node than the other groups
+Extraction gave Cv 0.97 fF of coupling to sum against 0.39 fF for a unit of the other groups, 7.8% on Cv/Cb. bot_v was reached from both sides of the block, and its long left-side tracks ran beside the sum drops. bot_v now leaves on the right only, metal6 bars fill every row gap and VSS metal4 covers every column gap, which gives 0.389, 0.387, 0.384, 0.413 and 0.432 fF a unit for bank A, bank B, Cb, Cv and Ci1.
+
+### LVS refused the wire loads
+LVS treats the schematic's cparasitic wire loads as ideal elements that cannot be drawn. Once integrator1 is drawn its wire loads leave the schematic, and the extracted netlist carries the real ones.
 
 ## Whole circuit
 

@@ -110,7 +110,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
      - Every line of the clock generator is now a latch whose two sides are pulled to VSS by complementary NMOS networks, decoded from the windows p1 and p2 and the controls with their complements, so one side is always held low and no source sits on a logic node (done).
-     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. Single whole-circuit conversions outside signoff (README, runs C) read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
+     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. Single whole-circuit conversions outside signoff (README, runs D) read −0.23, −0.43 and −0.79 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
    * - 16
      - serious
      - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
@@ -130,7 +130,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - moderate
      - Integrator1 leaks about 1.3e-3 of u1 a cycle at ss_cold, most likely through the Ci1 switch.
      - The leak goes into tools/ideal_loop.py, and the switch shrinks if it costs more than 1e-4 of μ.
-     - Open, listed in signoff/pending.
+     - tools/ideal_loop.py takes the leak of each bit measured by benches/charge_error.sp. It moves μ by 9.4e-5 at most (tt) and μT' by 0.011% at most (ss_cold), so the switch stays (tests/test_ideal_loop.py).
    * - 20
      - moderate
      - The 4/4 µm PMOS units of the pair currents give 0.84% σ for the 1:5 ratio at ss_cold, against 0.5%.

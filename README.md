@@ -25,7 +25,7 @@ tsmon is the temperature and supply monitor of an optical transceiver's digital 
 
 ## Results
 
-Every figure below is simulated in ngspice with the kit's models, on the schematic except where a row names the extracted integrator1. The whole-circuit rows of the specification are not met inside signoff yet: one sequence run on transistors needs about 3 h of one thread at the only step settings that converge, and every looser setting tried ends in a NaN that ngspice cannot leave (doc/cpu.md, doc/failures.md). Single conversions of the whole circuit outside signoff (runs D below) read the temperature within 1 C at 27 and 85 C. The drawn integrator1 passes its own sign-off (`signoff run signoff/integrator1.toml`), but its extracted netlist still leaves about −1.8 fC a cycle on the summing node (signoff/pending). The open rows are listed in signoff/pending with the model and the logic flow.
+Every figure below is simulated in ngspice with the kit's models, on the schematic except where a row names the extracted integrator1. The whole-circuit rows of the specification are not met inside signoff yet: one sequence run on transistors needs about 3 h of one thread at the only step settings that converge, and every looser setting tried ends in a NaN that ngspice cannot leave (doc/cpu.md, doc/failures.md). Single conversions of the whole circuit outside signoff (runs D below) read the temperature within 1 C at −40, 27 and 85 C. The drawn integrator1 passes its own sign-off (`signoff run signoff/integrator1.toml`), but its extracted netlist still leaves about −1.8 fC a cycle on the summing node (signoff/pending). The open rows are listed in signoff/pending with the model and the logic flow.
 
 | figure | specification | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -46,14 +46,14 @@ Every figure below is simulated in ngspice with the kit's models, on the schemat
 | auto-zero and Ci1 switches both open | 2 to 10 ns | 7.0 to 8.2 ns | 9.7 to 11.8 ns | 5.4 to 6.4 ns | signoff, bench clocks |
 | Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 165 ns | 107 ns | signoff, bench clocks |
 | comparator polarity errors over u1 − vcm of ±0.35 V and u2 − vcm of ±0.5 V at ±2 mV | 0 | 0 | 0 | 0 | signoff, bench decision |
-| supply current at 3.3 V, mean over a temperature conversion | ≤ 120 µA | 55.7 µA at 27 C (65.5 at 85 C) | | | runs D |
+| supply current at 3.3 V, mean over a temperature conversion | ≤ 120 µA | 55.7 µA at 27 C (44.2 at −40 C, 65.5 at 85 C) | | | runs D |
 | μT of a temperature conversion at 27 C, against 16·ΔVBE/Vref from the front end's operating point | | 0.51490 against 0.51338 | | | runs D |
 | μ0 of a grounded conversion at 27 C, against 8·ΔVBE/Vref | | 0.25848 against 0.25669 | | | runs D |
-| temperature read from μT' = 2·(μT − μ0), nominal trim, state A, at −40 / 27 / 85 C | ±3 C | not yet / −0.43 / −0.79 C | | | runs D |
-| μS − μ0 of a supply and a grounded conversion at 3.3 V, against VDD/(10·Vref) | ±1.5% | −0.023% | not yet | −0.030% | runs D |
-| offset of the grounded conversion referred to VDD, before subtraction | reported | +23.8 mV | not yet | +53.6 mV | runs D |
+| temperature read from μT' = 2·(μT − μ0), nominal trim, state A, at −40 / 27 / 85 C | ±3 C | −0.23 / −0.43 / −0.79 C | | | runs D |
+| μS − μ0 of a supply and a grounded conversion at 3.3 V, against VDD/(10·Vref) | ±1.5% | −0.023% | −0.009% | −0.030% | runs D |
+| offset of the grounded conversion referred to VDD, before subtraction | reported | +23.8 mV | +6.8 mV | +53.6 mV | runs D |
 
-The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs D are the sequence deck's circuit, sources and step settings (reltol=1e-4, chgtol=1e-14, 10 ns step limit) in plain ngspice, outside signoff, on the schematic of this version with the wire loads that integrator1 had before it was drawn. Each ran one conversion in state A after a wait cut to 12 cycles, with the logic's first mode set to temperature, grounded or supply in a test build: temperature, grounded and supply at tt and 27 C, temperature and grounded at tt and 85 C, grounded and supply at ff_hot with 3.3 V (3670 to 3750 s of one thread at 27 C, up to eleven runs sharing eight cores). The runs at −40 C and at ss_cold had not finished when this table was written. A reading combines the temperature and grounded runs at the same temperature. Runs C, on the clock generator before its lines got complementary networks, read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C, and the first landing's runs read +5.96 C at 27 C (doc/failures.md, "The whole-circuit reading is 6 C high").
+The ss_cold and ff_hot figures of the block benches come from `signoff sim` at those corners, and the tt figures of `make bench-*` from the same command at tt. Runs D are the sequence deck's circuit, sources and step settings (reltol=1e-4, chgtol=1e-14, 10 ns step limit) in plain ngspice, outside signoff, on the schematic of this version with the wire loads that integrator1 had before it was drawn. Each ran one conversion in state A after a wait cut to 12 cycles, with the logic's first mode set to temperature, grounded or supply in a test build: temperature, grounded and supply at tt and 27 C, temperature and grounded at tt and −40 and 85 C, grounded and supply at ss_cold and ff_hot with 3.3 V (3670 to 3750 s of one thread at 27 C, up to eleven runs sharing eight cores). A reading combines the temperature and grounded runs at the same temperature. Runs C, on the clock generator before its lines got complementary networks, read −0.39, −0.60 and −0.98 C at −40, 27 and 85 C, and the first landing's runs read +5.96 C at 27 C (doc/failures.md, "The whole-circuit reading is 6 C high").
 
 ## Layout
 

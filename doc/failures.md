@@ -66,6 +66,12 @@ The first mismatch_charge deck ran integrator1 in temperature mode for five cycl
 ### vcm has a 200 ns tail
 u1 at the Ci1 opening of a full-scale bs = 1 cycle is 3.3e-4 of the step from its final value at tt on the schematic. The OTA itself has settled: sum − vcm moves by 0.5 µV after the opening. vcm is still 9 µV above its final value. The φ2 edges kick vcm by up to 0.6 mV, the kick reaches ref_top and ref_bot through the gates of the vcm followers, and ref_mid, which sits behind the 1545 µm rppd of the reference chain, returns with a time constant of about 200 ns. u1 follows the summing node with a gain of about 5.7. Not fixed in spice/frontend.spice. A 1 pF cap_cmim (26 µm square) across xref_r lets the npn diode take the kick with a time constant near 30 ns and leaves the operating point alone: in a private copy at tt it cut the vcm residual at the opening from 9.3 to 0.34 µV and the settling error from −3.3e-4 to −2.2e-5 of the step.
 
+### The charge error of a cycle depends on where u1 ends φ2
+The step of Ci1 moves with the level of u1 at the end of φ2, by a slope of 0.2e-3 to 2.2e-3 and a curvature of up to 9e-3 a volt, differently after bit 0 and bit 1. The first charge_error deck fitted one common leak on a fixed pattern, and at ss_cold its bit-1 minus bit-0 error read 0.29 or 0.37 mV depending on the fit, because every bit-1 cycle of the pattern ended below vcm. The bits now leave u1 on both sides of the levels at which the behavioural loop leaves it after each bit, and tsmon/charge_error.py fits a slope and a curvature for each bit and averages the error over the loop's own distribution of u1. The fit forms agree within 0.02 mV.
+
+### Operating point of the clocked circuit at ss_cold
+The operating point of the front end, the integrators, the comparator and the clock generator together fails at ss_cold in gmin stepping, source stepping and the transient op, and converges without the clock generator. The charge_error deck ramps both supplies from zero with uic, holds run low for 15 µs and reads the static pair voltages at 15.9 µs, and its post-processing refuses a run whose pair voltages still move by 5 µV over the last 2 µs.
+
 ### Open-loop gaps of integrator1
 With the first phase timing, the OTA of integrator1 had no feedback for 20 to 40 ns between φ1a and φ2a, and u1 swung to 2.7 to 3.4 V in every gap. Its recovery cost settling time and many small time steps. The auto-zero switch now closes 2 to 10 ns after Ci1 opens, and Ci1 joins 2 to 10 ns after the auto-zero switch opens. Ci1 floats in between, so its charge does not depend on that timing.
 
@@ -160,7 +166,7 @@ The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during t
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs C), reads −0.60 C at 27 C, −0.39 C at −40 C and −0.98 C at 85 C; μT' lies 0.15% below 16·ΔVBE/Vref at 27 C.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs D), reads −0.23, −0.43 and −0.79 C at −40, 27 and 85 C, and μT' lies 0.11% below 16·ΔVBE/Vref at 27 C.
 
 ## Control logic in ngspice
 

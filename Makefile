@@ -9,7 +9,11 @@ all: rtl
 
 rtl: build/rtl/control.vvp
 
-build/rtl/control.vvp: $(RTL)
+# the whole-circuit deck runs the gate netlist of flow/synth.tcl
+build/rtl/control.vvp: build/rtl/control_gates.vvp
+	cp $< $@
+
+build/rtl/control_rtl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
@@ -59,3 +63,14 @@ layout-png: build/layout/integrator1.gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py $< integrator1 layout/integrator1.png 1000
 
 signoff: layout
+
+# real-number model and the logic bench
+include model/model.mk
+
+# logic on sg13g2_stdcell: synthesis, gate-level cosim build, reset test and OpenROAD flow
+include flow/flow.mk
+
+# curves of the datasheet, outside CI
+.PHONY: datasheet
+datasheet: rtl layout
+	$(PYTHON) tools/datasheet.py

@@ -35,24 +35,33 @@ iprobe 0 mirror_gate dc 0 ac 0
 
 * second integrator
 * common mode, u1, bias and held phase lines of one copy, so the copies share nothing but the supply
-.subckt rig vcm u1 ib h l
+* each copy takes vcm and its bias current from a front end of its own
+.subckt rig vdda vcm u1 ib h l
 vh hs 0 {vdd}
 rh hs h 1k
 vl ls 0 0
 rl ls l 1k
-vvcm vcm_src 0 1.4
-rvcm vcm_src vcm 20k
-cvcm vcm 0 2p
-vu1 u1_src 0 1.4
+ren vdda en 10k
+rswap swap 0 10k
+rtrim4 vdda trim4 10k
+rtrim3 trim3 0 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+xfe vdda 0 en swap trim4 trim3 trim2 trim1 trim0 vbe_l vbe_r vcm ota1 ib cmp frontend
+xbank_l vbe_l 0 cap_cmim w=18.3u l=18.3u
+xbank_r vbe_r 0 cap_cmim w=18.3u l=18.3u
+xload_ota1 ota1 ota1 vdda vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_cmp cmp cmp vdda vdda sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vu1 u1_src vcm 0
 ru1 u1_src u1 1k
-rb ib 0 {(vdd-0.9)/1u}
 .ends rig
 
 
 * ci2 holds in phi2, probe at fb
 * the reset switch stays closed and rs returns to out through a choke and a dc source,
 * which gives the summing node the operating point that its charge sets in phi2. above 1 hz the choke is open.
-xr2 vcm2 u1_2 ib2 h2 l2 rig
+xr2 vdda vcm2 u1_2 ib2 h2 l2 rig
 xdut2 vdda 0 u1_2 vcm2 ib2 h2 l2 l2 h2 h2 l2 out2 fb2 rs2 integrator2_core
 vpf fb2 out2 dc 0 ac 1
 ipf 0 out2 dc 0 ac 0
@@ -61,7 +70,7 @@ vsh2 rsc2 rs2 0
 xgate2 0 out2 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * transfer in phi1, probe at fb, operating point as above
-xr1 vcm1 u1_1 ib1 h1 l1 rig
+xr1 vdda vcm1 u1_1 ib1 h1 l1 rig
 xdut1 vdda 0 u1_1 vcm1 ib1 l1 h1 h1 l1 h1 l1 out1 fb1 rs1 integrator2_core
 vpa fb1 out1 dc 0 ac 1
 ipa 0 out1 dc 0 ac 0
@@ -70,14 +79,14 @@ vsh1 rsc1 rs1 0
 xgate1 0 out1 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset in phi1 of the first cycle, probe at rs
-xr0 vcm0 u1_0 ib0 h0 l0 rig
+xr0 vdda vcm0 u1_0 ib0 h0 l0 rig
 xdut0 vdda 0 u1_0 vcm0 ib0 l0 h0 h0 l0 h0 l0 out0 out0 rs0 integrator2_core
 vpr rs0 out0 dc 0 ac 1
 ipr 0 out0 dc 0 ac 0
 xgate0 0 out0 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * the joined cell in reset, driven by a current into out, whose impedance would peak if the loop rang
-xrj vcmj u1_j ibj hj lj rig
+xrj vdda vcmj u1_j ibj hj lj rig
 xjoined vdda 0 u1_j vcmj ibj lj hj hj lj hj lj outj integrator2
 ipj 0 outj dc 0 ac 1
 xgatej 0 outj 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -143,6 +143,9 @@ echo "phase_margin_deg = $&pm1"
 echo "unity_gain_mhz = $&f2"
 echo "unity_gain_mhz = $&f1"
 echo "feedback_db = $&beta2"
+
+* phi2 loop gain for the datasheet
+wrdata loop_gain.txt t2db t2ph
 .endc
 
 .end

@@ -70,5 +70,9 @@ if final_error < 1e-3
   end
 end
 print final_error settle_us
+
+* curve for the datasheet
+let time_us = time*1e6
+wrdata startup.txt time_us error
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, against the specification alon
      - serious
      - Every npn13G2 carries an area spread of 10% σ that does not shrink with Nx. Left alone it is a ΔVBE gain error of 8.8% σ, about 14 C σ, beyond any one-point trim.
      - Four separate npn13G2 a side, and the 2 µA and 10 µA currents swapped between the sides on alternate T, G, S sequences. A reading averages the last A and B results. A swap inside a conversion was rejected in the review of the plan.
-     - ``make bench-frontend`` prints ΔVBE in both swap states. The rows swap_sides and swap_outputs of the sequence bench fail unless the logic's swap moves both currents and keeps the outputs. Mismatch samples of temperature_error wait for the model bench (pending).
+     - ``make bench-frontend`` prints ΔVBE in both swap states, and the row pair_dvbe holds the spread of their average over 10 mismatch samples at every corner. The rows swap_sides and swap_outputs of the sequence bench fail unless the logic's swap moves both currents and keeps the outputs. The model bench runs temperature_error on each mismatch sample.
    * - 2
      - serious
      - Correlated double sampling does not remove the charge of the switches that open on the summing node, about 0.3 fC a cycle, which is −2.9 C and follows VDDA.
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, against the specification alon
      - serious
      - A model of VBE, ΔVBE, OTA gain and capacitor ratios alone misses the summing-node charge, so model and transistors differ by up to 1.3e-2 in μ.
      - The model also takes the summing-node charge and the OTA offset, measured at the same corner.
-     - Agreement and model benches (pending, with the model).
+     - The model bench takes the summing-node charge of each mode, the OTA gain and its offset from integrator1 at the same corner and sample. The agreement bench needs whole-circuit conversions in signoff (pending).
    * - 4
      - serious
      - A loop probe at fb covers only φ2. In φ1 the OTA runs at unity gain into about 1 pF, the harder loop.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, against the specification alon
      - serious
      - A start-up figure counted against the run's own final value passes a core that stays dead.
      - The startup bench starts from a forced zero state and judges each output against its .op value. An output that ends more than 5% away prints the run's length.
-     - startup bench at 1 µs and 1 ms ramps. Its planted fault is pending.
+     - startup bench at 1 µs and 1 ms ramps, and the planted fault tests/faults/startup_kick_gate.patch, which it catches.
    * - 7
      - moderate
      - A straight-line conversion leaves ±1.2 C of curvature.
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, against the specification alon
      - moderate
      - Noise and quantization were missing from the supply budget.
      - Noise lines from .noise estimates, reported apart from the offset.
-     - .noise estimate of integrator1 (pending).
+     - benches/noise.sp, rows reading_noise and supply_noise (the temperature figure is over the plan's budget, listed in signoff/pending).
 
 A second review of the plan and the specification added four cases.
 
@@ -83,12 +83,12 @@ A second review of the plan and the specification added four cases.
      - serious
      - The output codes did not say which swap state they belong to, so a host that reads every second set averages two A results.
      - The logic outputs state, a valid strobe and paired with every set, and updates the set together. A reading needs one A and one B set, and paired rises once both exist since enable.
-     - tests/test_conversion.py (a reading refuses two sets of one state). The logic bench is pending.
+     - tests/test_conversion.py (a reading refuses two sets of one state), and the logic bench, which checks state, valid and paired against the model's sequences with enable dropped and raised again.
    * - 13
      - serious
      - The logic did not output the grounded result, so μ0 could not be recovered from temperature_code and supply_code.
      - temperature_code is D_T − D_G of the same sequence, signed, and supply_code is D_S − D_G. The product conversion uses the two codes alone.
-     - sequence bench (the codes are checked against the three conversions). The model bench must use only these codes (pending).
+     - sequence bench (the codes are checked against the three conversions), and the model bench, which reads the logic's two codes alone through the product conversion.
    * - 14
      - serious
      - No run toggled swap from the logic through clockgen's shifter to the front end, so a swap tied low passed every row.
@@ -115,17 +115,17 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
      - A front end without floating nodes or a latch that slams the core (done). A clock generator whose events no long step can cross unresolved, on its real loads (open: a 148-MOS draft with slow first stages runs its own bench at reltol=1e-3 at every corner, but not with the integrators as its load). About 250 MOS in the whole circuit (open).
-     - benches/frontend_load.sp at reltol=1e-3 at every corner. doc/cpu.md records the cost of a device, the points of a cycle and each attempt. The sequence rows stay in signoff/pending until a run completes within its limit.
+     - benches/frontend_load.sp at reltol=1e-3 at every corner. doc/cpu.md records the cost of a device, the points of a cycle and each attempt, and shows that even the points of ideal phases cost 3.2 s a converting cycle with the present 349 MOS, past the budget. The sequence rows stay in signoff/pending until a run completes within its limit.
    * - 17
      - serious
      - The clocks, decision, charge and frontend benches gate nothing, so a clock generator that overlaps its phases or a comparator of the wrong polarity passes CI.
      - Their figures become rows of signoff/tsmon.toml.
-     - Rows on the clocks bench (gap, leads, Ci1 opening, auto-zero gap, cmp_clk and φ2s edges, level errors, missing edges) and on the decision bench (polarity errors, glitches, failed measures) at every corner. The charge and frontend rows are open, listed in signoff/pending.
+     - Rows on the clocks bench (gap, leads, Ci1 opening, auto-zero gap, cmp_clk and φ2s edges, level errors, missing edges), on the decision bench (polarity errors, glitches, failed measures), on the frontend bench (trim step and range), on the settling bench and on the mismatch benches, at every corner. The figures of the frontend_load bench are not rows yet (signoff/pending).
    * - 18
      - serious
      - The ota, charge, loops and decision benches bias the blocks with resistors and an ideal vcm, so the OTA's unity-gain frequency at ss_cold reads 15.4 MHz against 11.5 MHz with the real bias.
      - Every block bench takes vcm and its bias currents from the real front end.
-     - The ota, charge and decision benches and the mismatch benches do, each copy on its own front end. The integrator2 copies of the loops bench still have an ideal vcm (open, listed in signoff/pending).
+     - The ota, charge, settling, noise, decision, loops and mismatch benches do, each copy on its own front end.
    * - 19
      - moderate
      - Integrator1 leaks about 1.3e-3 of u1 a cycle at ss_cold, most likely through the Ci1 switch.
@@ -134,10 +134,38 @@ A review of the first whole-circuit landing read every netlist and bench and ran
    * - 20
      - moderate
      - The 4/4 µm PMOS units of the pair currents give 0.84% σ for the 1:5 ratio at ss_cold, against 0.5%.
-     - Larger units, or rotation of the small unit among the six.
-     - Open, listed in signoff/pending.
+     - Units of 6/12 µm and a reference of 2.77/12 µm, with the same currents and trim step.
+     - benches/mismatch_frontend.sp, row pair_ratio: 0.30%, 0.39% and 0.25% σ at tt, ss_cold and ff_hot over 10 samples.
    * - 21
      - moderate
      - The comparator draws 3 µA against the plan's 2 µA, and its input pairs reach their knees at the ends of u2's range at ss_cold.
      - None yet. The supply budget holds the extra 1 µA.
      - Open, listed in signoff/pending.
+
+Later runs on the drawn integrator1 and the .noise estimate found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 22
+     - serious
+     - The comparator's offset referred to u1 reached 63.7 mV in one sample at ss_cold against 60 mV. The current mismatch of the preamplifier's small NMOS loads through the 1 MΩ load resistors was about 50 mV σ referred to the input.
+     - Loads of 1/8 µm, four times the first area.
+     - benches/mismatch_comparator.sp, row comparator_offset: 15.9 to 16.7 mV σ, 37.9 mV at worst over 10 samples at every corner. The slower recovery of the preamplifier from the latch's kick leaves 1.27e-4 of settling error at ss_cold (row settling, listed in signoff/pending).
+   * - 23
+     - serious
+     - The .noise estimate of a reading was 0.97 C rms at tt. The current noise of the reference chain reached vcm through both followers, and vcm enters u1 with a gain of about 4.3.
+     - 1 pF from each follower gate to VSS, which gives 0.47 C rms at tt. The rest is mostly the first OTA, whose output noise is set by its load and feedback factor.
+     - benches/noise.sp, row reading_noise (over the plan's 0.13 C rms, listed in signoff/pending).
+   * - 24
+     - serious
+     - In the drawn integrator1 the Ci1 bottom plate, which floats in φ1, couples by 26.8 fF to Cb's bottom plate and by 52 to 60 fF to the bank bottom plates. When Cb returns from vbe_l to VSS after a bit 1, Ci1 keeps about −9 fC, so a second bs = 1 cycle steps u1 by −205.6 mV against −161.8 mV.
+     - The summing-node and Ci1 switches sit in their own row under the array, so sum and plate never enter a channel. VSS metal4 lies under the whole array, VSS tracks run beside every plate track, and Ci1 stands in ten 2 × 2 blocks ringed with VSS metal5. The extracted plate couples 0 fF to the bank plates and sum 0.14 fF to az, fb and out.
+     - benches/charge.sp at tt: two bs = 1 cycles step by −160.92 and −160.85 mV. Rows summing_charge (−0.008 to +0.075 fC over 30 samples) and summing_charge_modes (−0.003 to +0.003 fC) on the extracted integrator1.
+

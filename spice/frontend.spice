@@ -52,9 +52,12 @@ xout_cmp ibias_cmp nbias VSS VSS sg13_hv_nmos w=0.5u l=4u m=40 as=0.17p ad=0.17p
 xref_p ref_top mirror_gate VDDA VDDA sg13_hv_pmos w=2u l=4u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three mirror units, 1.41 uA
 xref_n ref_top ref_top ref_mid VSS sg13_hv_nmos w=8u l=1u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ three follower fingers
 xref_r ref_mid ref_low VSS rppd w=0.5u l=1545u $ centres vcm at 1.4 V over the corners
+xref_c ref_mid ref_low cap_cmim w=25.8u l=25.8u $ 1 pF, ref_mid returns from the phi2 kick within the phase
 xref_q ref_low ref_low VSS VSS npn13G2 Nx=1 selft=0 $ unit emitter, 0.94 uA
 xref_pd ref_mid ref_bot ref_bot ref_mid sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one follower finger at 0.47 uA
 xref_sink ref_bot tail_bias VSS VSS sg13_hv_nmos w=0.5u l=4u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 20 bias units, tracks ref_p in start-up
+xref_top_c ref_top VSS cap_cmim w=25.8u l=25.8u $ 1 pF, keeps the noise of the reference chain off the follower gates
+xref_bot_c ref_bot VSS cap_cmim w=25.8u l=25.8u $ 1 pF, as on ref_top; more slows the start-up past 30 us
 xvcm_n VDDA ref_top vcm VSS sg13_hv_nmos w=8u l=1u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ ten fingers, about 5 uA in weak inversion
 xvcm_p VSS ref_bot vcm vcm sg13_hv_pmos w=8u l=1u m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ ten fingers, well on its source
 xvcm_c vcm VSS cap_cmim w=36.5u l=36.5u $ 2 pF decoupling
@@ -83,13 +86,13 @@ xdump_4 trim_d4 trim4 VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps
 xdac_cascode pair_gate vcm dac_sum VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, drains sit one VGS below vcm
 
 * pair sources
-xpair_ref pair_gate pair_gate VDDA VDDA sg13_hv_pmos w=1.83u l=4u as=0.62p ad=0.62p ps=4.34u pd=4.34u $ sets 2 uA a unit at code 16, 27 C
-xunit_0 source_small pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit, long for output resistance
-xunit_1 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
-xunit_2 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
-xunit_3 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
-xunit_4 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
-xunit_5 source_large pair_gate VDDA VDDA sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA unit
+xpair_ref pair_gate pair_gate VDDA VDDA sg13_hv_pmos w=2.77u l=12u as=0.942p ad=0.942p ps=6.22u pd=6.22u $ sets 2 uA a unit at code 16, 27 C
+xunit_0 source_small pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit, 72 um2 for 0.2% ratio sigma
+xunit_1 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
+xunit_2 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
+xunit_3 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
+xunit_4 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
+xunit_5 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
 
 * current steering
 xsteer_sa pair_a swap_n source_small VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low node, small drop at 2 uA

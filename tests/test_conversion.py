@@ -76,3 +76,9 @@ def test_generated_constants_load():
     constants = Constants.load()
     assert 0.1 < constants.b < 0.5
     assert 0.9 < constants.n < 1.1
+
+
+def test_dvbe_offset_term():
+    shifted = Constants(a=600.0, b=0.28, c=-273.15, n=1.0, g=1.0, d=-0.002)
+    assert delta_vbe(26.85, shifted) == pytest.approx(0.0258520 * math.log(5.0) - 0.002, rel=1e-4)
+    assert delta_vbe(26.85, shifted) < delta_vbe(26.85, CONSTANTS)

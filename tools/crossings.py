@@ -60,7 +60,7 @@ def report(results):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges, on the schematic. "
+        "Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges, with integrator1 extracted and the other blocks as schematics. "
         "The rows of signoff/tsmon.toml judge every figure, as at the three corners of the specification. "
         "The table is written by `make crossings` (tools/crossings.py).",
         "",

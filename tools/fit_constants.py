@@ -53,11 +53,12 @@ def main():
     error, a, b, c = fit(temperatures, mu)
     delta = (values[:, 1] - values[:, 0] + values[:, 3] - values[:, 2]) / 2.0
     thermal = BOLTZMANN_OVER_Q * (temperatures + 273.15) * math.log(5.0)
-    n = float(np.dot(delta, thermal) / np.dot(thermal, thermal))
+    (n, d), *_ = np.linalg.lstsq(np.column_stack([thermal, np.ones_like(thermal)]), delta, rcond=None)
+    dvbe_error = np.max(np.abs((n * thermal + d) / delta - 1.0))
     table = {
         "generated_by": "tools/fit_constants.py from the frontend bench at tt, -40 to 85 C; do not edit",
-        "a": round(float(a), 6), "b": round(float(b), 6), "c": round(float(c), 6), "n": round(n, 6), "g": 1.0,
-        "fit_error_c": round(float(error), 4),
+        "a": round(float(a), 6), "b": round(float(b), 6), "c": round(float(c), 6), "n": round(float(n), 6), "g": 1.0,
+        "d": round(float(d), 7), "fit_error_c": round(float(error), 4), "dvbe_fit_error": round(float(dvbe_error), 5),
     }
     (ROOT / "tsmon" / "constants.json").write_text(json.dumps(table, indent=2) + "\n")
     print(json.dumps(table, indent=2))

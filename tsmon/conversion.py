@@ -19,11 +19,12 @@ class Constants:
     c: float
     n: float
     g: float = 1.0
+    d: float = 0.0
 
     @classmethod
     def load(cls, path=CONSTANTS):
         table = json.loads(Path(path).read_text())
-        return cls(**{name: float(table[name]) for name in ("a", "b", "c", "n", "g")})
+        return cls(**{name: float(table[name]) for name in ("a", "b", "c", "n", "g", "d")})
 
 
 @dataclass(frozen=True)
@@ -61,7 +62,8 @@ def temperature_from_mu(mu, constants):
 
 
 def delta_vbe(temperature_c, constants):
-    return constants.n * BOLTZMANN_OVER_Q * (temperature_c + KELVIN) * math.log(5.0)
+    """dVBE of the pair: n kT/q ln 5 and the offset d that the base and emitter resistances leave."""
+    return constants.n * BOLTZMANN_OVER_Q * (temperature_c + KELVIN) * math.log(5.0) + constants.d
 
 
 def supply_from_mu(mu_s, mu_t, temperature_c, constants):

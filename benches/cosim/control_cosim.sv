@@ -8,6 +8,7 @@ module control_cosim (
     output wire [9:0]  dout
 );
 
+    wire               clk = din[0];
     wire               bs;
     wire [1:0]         mode;
     wire               rst;
@@ -21,7 +22,7 @@ module control_cosim (
     wire               paired;
 
     tsmon_control control (
-        .clk(din[0]),
+        .clk(clk),
         .enable(din[1]),
         .cmp(din[2]),
         .bs(bs),
@@ -40,21 +41,48 @@ module control_cosim (
     assign dout = {paired, valid, state, en, swap, run, rst, mode, bs};
 
     // results for the post-processing of the testbench
-    always @(negedge din[0]) begin
-        if (control.cycle == 7'd127 && !control.waiting) begin
-            case (control.mode)
-                2'b00: $display("\nconversion_t = %0d", control.sum_next);
-                2'b01: $display("\nconversion_g = %0d", control.sum_next);
-                default: $display("\nconversion_s = %0d", control.sum_next);
-            endcase
-            $display("\nconversion_state = %0d", control.swap);
-        end
-    end
+    // The ports are sampled at the rising clk edge, half a cycle after the
+    // registers moved, so that the monitor never races them.
+    logic        last_run = 1'b0;
+    logic        last_rst = 1'b1;
+    logic        last_valid = 1'b0;
+    logic        last_swap = 1'b0;
+    logic [1:0]  last_mode = 2'b00;
+    logic [7:0]  ones = '0;
+    logic [13:0] sum = '0;
 
-    always @(posedge valid) begin
-        $display("\ntemperature_code = %0d", temperature_code);
-        $display("\nsupply_code = %0d", supply_code);
-        $display("\nset_state = %0d", state);
+    always @(posedge clk) begin
+        if (run !== 1'b1) begin
+            ones = '0;
+            sum = '0;
+        end else if (last_run === 1'b1) begin
+            ones = ones + 8'(bs);
+            sum = sum + 14'(ones);
+
+            // rst rises with the last cycle of a conversion
+            if (rst === 1'b1 && last_rst === 1'b0) begin
+                case (last_mode)
+                    2'b00: $display("\nconversion_t = %0d", sum);
+                    2'b01: $display("\nconversion_g = %0d", sum);
+                    default: $display("\nconversion_s = %0d", sum);
+                endcase
+                $display("\nconversion_state = %0d", last_swap);
+                ones = '0;
+                sum = '0;
+            end
+        end
+
+        if (valid === 1'b1 && last_valid !== 1'b1) begin
+            $display("\ntemperature_code = %0d", temperature_code);
+            $display("\nsupply_code = %0d", supply_code);
+            $display("\nset_state = %0d", state);
+        end
+
+        last_run = run;
+        last_rst = rst;
+        last_valid = valid;
+        last_swap = swap;
+        last_mode = mode;
     end
 
 endmodule

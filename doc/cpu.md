@@ -25,13 +25,17 @@ The sequence deck (benches/sequence.sp) simulates the five blocks on transistors
 | converting cycle at reltol=1e-4, chgtol=1e-14, xtrtol=7 and a 50 ns step limit | 13.6 s a cycle: 582 accepted points, 3019 iterations, 4.5 ms an iteration, 28% of the steps rejected | the sequence deck with a 4-cycle wait outside signoff, five converting cycles (7 to 12 µs) at tt and 27 C; the same settings stop the sequence deck at 105.5 µs (27 C) and 68.5 µs (−40 C) |
 | one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the lines above | none complete |
 
-The plan allows 20 minutes, about 2.5 s a converting cycle. The sequence bench is therefore stopped after 20 minutes, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit.
+The plan allows 20 minutes, about 2.5 s a converting cycle. Since no run can end within that, the sequence bench is stopped after 10 minutes, which keeps CI within its time on two cores, and its rows stand in signoff/pending. `make run` uses the same deck as the bench conversion, which has no such limit.
 
 ## Where the time must come from
 
 The analog blocks alone reach the budget at loose step control. A deck outside the project with the integrators, the comparator, the front end and the logic on transistors, but with its phases made by XSPICE gates and dac_bridge in place of the clock generator, converted a temperature, grounded and supply sequence at tt and 27 C in 730 s for 395 cycles: 1.85 s a cycle, 252 accepted points and 3.3 iterations a point, at reltol=1e-3, chgtol=1e-13, xtrtol=7 and a 50 ns step limit. Its edges cost about 20 points each, in six groups a cycle: the rising clk edge with the comparator's decision, the Ci1 opening with the auto-zero and the φ2 lines, the φ1 lines, the falling clk edge with the auto-zero opening and Ci1 joining, the φ1 lines falling and the φ2 lines rising.
 
 The clock generator must therefore cost few devices and converge at reltol=1e-3 with trtol=7 on its real loads. At 3.9 ms an iteration the whole circuit needs about 3.2 s a cycle even at 252 points, so the MOS count has to fall as well, to about 250 in all for 2.5 s a cycle.
+
+## Floor of a sequence run
+
+The cost of a converting cycle is the device count times the accepted points times the iterations a point. The phases of the whole circuit need at least the six edge groups that the source-driven deck resolved with 252 points and 3.3 iterations a point, at the loosest step control that holds there. With the present 349 MOS and 13 npn13G2, that floor is 252 × 3.3 × 3.9 ms = 3.2 s a converting cycle, so the 384 converting cycles of a sequence alone cost about 1240 s, past the 20 minutes before the wait is counted. Even a clock generator as cheap in points as ideal sources therefore leaves the sequence over its budget. The 165 MOS of the clock generator are close to the least that its 21 lines at VDDA need in this style (16 latches of four MOS, their decode networks and the timing on VDDL), so the budget can only be reached with fewer level-shifted lines, a cheaper MOS evaluation or a simulator that restarts a failed Newton attempt from the last accepted point.
 
 ## Attempts at a complete sequence run
 
@@ -50,4 +54,4 @@ A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retr
 
 ## CI
 
-.ci/run prints its own duration. With the sequence bench stopped at 20 minutes, .ci/run took 1320 s on 8 cores in a clean clone (SIGNOFF OPEN, 4 of 21 items passed), because its eight whole-circuit runs proceed side by side. On a machine with two cores the same runs take four rounds, about 85 minutes.
+.ci/run prints its own duration. In the working tree of this version, `signoff run signoff/tsmon.toml` took 2079 s on 8 cores and 172 minutes of CPU. The eight sequence runs, each stopped after 10 minutes, take 80 of those minutes, the model bench with its 33 runs and the planted pair-ratio fault, which runs them again, about 55, and the OTA, charge and comparator mismatch benches most of the rest. On a machine with two cores the same work needs about 90 minutes, with signoff/integrator1.toml and the unit tests on top.

@@ -29,7 +29,7 @@ tsmon converts with a second-order incremental sigma-delta modulator in a CIFF l
 
 The trim step is 2.5% exactly, so five bits cover −40% to +37.5%.
 
-A fixed trickle of about 0.5 µA feeds the NMOS bias, so the bias outputs are on before the PTAT core takes over, and a kick mirror of half that current pulls the core's mirror gates until a copy of the core current takes the whole trickle. vcm is a VBE plus a PTAT drop, driven from both rails by a complementary pair of source followers with no loop, so its output resistance is about 4 kΩ. Every trim unit is steered either into the DAC sum or to VDDA, so no unit is left floating, and the DAC cascode takes its gate from vcm.
+A fixed trickle of about 0.5 µA feeds the NMOS bias, so the bias outputs are on before the PTAT core takes over, and a kick mirror of half that current pulls the core's mirror gates until a copy of the core current takes the whole trickle. vcm is a VBE plus a PTAT drop, driven from both rails by a complementary pair of source followers with no loop, so its output resistance is about 4 kΩ. Each follower gate carries 1 pF to VSS, which keeps the current noise of the reference chain off vcm. The six pair units are 6/12 µm PMOS, for 0.4% σ of the 1:5 ratio at worst. Every trim unit is steered either into the DAC sum or to VDDA, so no unit is left floating, and the DAC cascode takes its gate from vcm.
 
 ### integrator1
 
@@ -142,3 +142,12 @@ A conversion is 128 cycles k = 0 … 127. φ1 of cycle 0 resets both integrators
 D = Σ (128 − k)·b_k over k = 0 … 127, and μ = D / 8256.
 
 On the behavioural model of the loop in tools/ideal_loop.py, this estimate is within 2.7e-4 of the input ratio over μ = 0.15 to 0.85.
+
+## Control logic
+
+rtl/tsmon_control.sv is synthesised by Yosys onto sg13g2_stdcell (flow/synth.tcl, `make`), and the whole-circuit deck runs that gate-level netlist with the kit's cell models through d_cosim. The bench wrapper benches/cosim/control_cosim.sv reads only the logic's ports. flow/run_flow.py places and routes the same netlist with the kit's stock OpenROAD flow and times it at the slow and fast corners with a 5% derate.
+
+## Model
+
+model/tsmon_analog.sv is a real-number model of the analog part. Each cycle it forms the charge of the banks, Cb and Cv from the pair voltages of the present swap state, adds the summing-node charge of the mode, and integrates it on Ci1 with the OTA's finite gain. The comparator decides on the equal-weight sum of u1 and u2 at the rising clk edge. The model runs in Icarus with the real tsmon_control, and the model bench (tsmon/model_bench.py) takes its parameters from block simulations of the same corner and mismatch sample, trims it at 27 C and 3.3 V and reads its codes with the product conversion.
+

@@ -16,6 +16,12 @@ The supply drew 0.24 µA with en_a low, because the follower gate floated to 0.3
 ### Trim step of 2.48%
 The trim DAC drains sat on the pair gate, which moves 4.9 mV a step, and DIBL took part of each step. A cascode now holds the DAC drains at a fixed voltage, which gives 2.489% and removes an 8% DIBL boost of the pair current. The pair reference PMOS was narrowed to 1.83 µm to put code 16 back at 2.0 µA.
 
+### Noise of the reference chain on vcm
+The .noise estimate of benches/noise.sp gave 2.2 mV rms at u1 a cycle at tt, which reads as 0.97 C rms. The current noise of the reference chain's mirror flows into the chain's high impedance and reaches vcm through both followers, and vcm enters u1 with a gain of about 4.3. 100 pF at the follower gates in a copy brought u1 down to 0.6 mV, what the first OTA leaves with every front-end node quiet. A 1 pF cap_cmim from each follower gate to VSS now gives 1.03 mV and 0.45 C rms at tt. 2 pF gave 0.34 C rms but slowed the start-up to 0.1% to 41 µs at ss_cold, and its 1 ms ramp stopped with 'timestep too small', so it is not used. With 1 pF the start-up takes 21.6, 25.9 and 17.7 µs at tt, ss_cold and ff_hot.
+
+### 1:5 ratio of the pair currents
+The six 4/4 µm PMOS units of the pair sources run at a gm/Id of 6.8 V⁻¹ at ss_cold and gave 0.57% σ of the ratio over 10 mismatch samples, against the 0.5% of the budget. The swap does not cancel it, because the small and large sources are fixed units. The units are now 6/12 µm and the reference 2.77/12 µm, which keeps the mirror ratio, the currents and the trim step. benches/mismatch_frontend.sp gives 0.30%, 0.39% and 0.25% σ at tt, ss_cold and ff_hot over 10 samples (0.30% at ss_cold over 30), and the row pair_ratio holds it.
+
 ### vcm too slow at ss_cold
 With a 2 µA follower, vcm had 23.4 kΩ and a 50 ns time constant at ss_cold. A 3 µA follower gave 15.6 kΩ, and a single follower would need about 8 µA for 4 kΩ, which put the front end at 25.4 µA. A complementary pair of source followers, each matched in density to a diode of the reference chain, now drives vcm from both rails with no loop. It gives 3.8 kΩ at tt and 4.3 kΩ at ss_cold for a front-end current of 23.8 µA at tt (`make bench-frontend`).
 
@@ -64,7 +70,7 @@ With Ci1 held in the loop and every input static, u1 kept falling by about 56 µ
 The first mismatch_charge deck ran integrator1 in temperature mode for five cycles and then in grounded mode, and read a mode difference of −0.29 fC at tt on the extracted cell. The charge of the extracted cell depends on u1, which walked 10 mV a cycle, so the difference came from u1 and not from the mode. The modes now alternate T, T, G, G, T, which puts both at the same mean u1, and the difference is 0.0001 fC.
 
 ### vcm has a 200 ns tail
-u1 at the Ci1 opening of a full-scale bs = 1 cycle is 3.3e-4 of the step from its final value at tt on the schematic. The OTA itself has settled: sum − vcm moves by 0.5 µV after the opening. vcm is still 9 µV above its final value. The φ2 edges kick vcm by up to 0.6 mV, the kick reaches ref_top and ref_bot through the gates of the vcm followers, and ref_mid, which sits behind the 1545 µm rppd of the reference chain, returns with a time constant of about 200 ns. u1 follows the summing node with a gain of about 5.7. Not fixed in spice/frontend.spice. A 1 pF cap_cmim (26 µm square) across xref_r lets the npn diode take the kick with a time constant near 30 ns and leaves the operating point alone: in a private copy at tt it cut the vcm residual at the opening from 9.3 to 0.34 µV and the settling error from −3.3e-4 to −2.2e-5 of the step.
+u1 at the Ci1 opening of a full-scale bs = 1 cycle is 3.3e-4 of the step from its final value at tt on the schematic. The OTA itself has settled: sum − vcm moves by 0.5 µV after the opening. vcm is still 9 µV above its final value. The φ2 edges kick vcm by up to 0.6 mV, the kick reaches ref_top and ref_bot through the gates of the vcm followers, and ref_mid, which sits behind the 1545 µm rppd of the reference chain, returns with a time constant of about 200 ns. u1 follows the summing node with a gain of about 5.7. A 1 pF cap_cmim (26 µm square) across xref_r now lets the npn diode take the kick with a time constant near 30 ns and leaves the operating point alone. On the schematic at tt, benches/settling.sp now reads 0.26 µV of vcm left at the opening and a settling error of 4e-7 of the step, with the follower-gate caps of the next note in place.
 
 ### The charge error of a cycle depends on where u1 ends φ2
 The step of Ci1 moves with the level of u1 at the end of φ2, by a slope of 0.2e-3 to 2.2e-3 and a curvature of up to 9e-3 a volt, differently after bit 0 and bit 1. The first charge_error deck fitted one common leak on a fixed pattern, and at ss_cold its bit-1 minus bit-0 error read 0.29 or 0.37 mV depending on the fit, because every bit-1 cycle of the pattern ended below vcm. The bits now leave u1 on both sides of the levels at which the behavioural loop leaves it after each bit, and tsmon/charge_error.py fits a slope and a curvature for each bit and averages the error over the loop's own distribution of u1. The fit forms agree within 0.02 mV.
@@ -89,6 +95,9 @@ The capacitance of a 676 µm rhigh gave a 75 ns output time constant, and a deci
 ### Tail knee at ss_cold
 With W 2 µm, L 4 µm tails the pair sources rose near the tail knee at 3.0 V and left a common-mode dependent error of 0.8 mV. Tails of W 8 µm, L 8 µm cut it to 0.5 mV.
 
+### Comparator offset of the preamplifier load
+The comparator's offset referred to u1 was 21 to 32 mV σ over 10 samples, and one sample at ss_cold reached 63.7 mV against 60 mV. A latch pair of 2/1 µm in place of 1/0.45 µm left it at 32.5 mV σ at ss_cold, so the latch was not the cause. The 0.5/4 µm NMOS loads of the preamplifier run near weak inversion, and their current mismatch through the 1 MΩ load resistors is about 50 mV referred to the input. Loads of 1/16 µm, in strong inversion with eight times the area, gave 14.1 to 15.6 mV σ, but the preamplifier then recovered from the latch's kick so slowly that u1 at the Ci1 opening moved 1.34e-4 and 1.71e-4 of a full step at tt and ss_cold on the extracted integrator1 (benches/settling.sp), against 5.0e-5 at tt with the first loads. Loads of 1/8 µm, four times the first area at the same inversion, give 15.9 to 16.7 mV σ with 37.9 mV in the worst sample, and 2.0e-5, 1.27e-4 and 3.5e-5 of settling error at tt, ss_cold and ff_hot. The decision bench makes no polarity error and no glitch with either.
+
 ### The latch repeated its last decision
 The hold latch loaded the StrongARM nodes unevenly with its stored state, which shifted the threshold by 20 mV or more. Buffer inverters and a set/reset latch with weak keepers removed the effect.
 
@@ -101,7 +110,7 @@ The gate that reads the slow RC node switches near 0.6·VDDL, and the node never
 Shifter PMOS of 0.3/0.8 µm were nearly as strong as an NMOS driven from 1.08 V, and the gap went to −1.2 ns at ss_cold. Longer PMOS (0.3/2 µm) and a stronger discharge of the delay node fixed it.
 
 ### Delay stages that snapped inside one time step
-The lead and gap delays read their RC node through an inverter with a feedback resistor from its output, and the φ2a delay node x had a PMOS that pulled it up once its inverter switched. Each snap is a regenerative event that happens inside one time step. At reltol=1e-3 the clocks bench stopped at the snap of the gap delay (xd3) 160 ns after a rising clk edge, and the whole circuit stopped at the same snaps. Every RC node now drives a plain inverter. Without the feedback the nodes cross the threshold later, so the lead resistor went from 35 kΩ to 45 kΩ and the gap resistor from 80 kΩ to 100 kΩ, which keeps the gap at 16.9 to 27.1 ns and the lead at 5.4 to 8.7 ns over the corners (`make bench-clocks`). The clocks bench now runs through at reltol=1e-3 (480 accepted points a cycle against 915 at reltol=1e-4).
+The lead and gap delays read their RC node through an inverter with a feedback resistor from its output, and the φ2a delay node x had a PMOS that pulled it up once its inverter switched. Each snap is a regenerative event that happens inside one time step. At reltol=1e-3 the clocks bench stopped at the snap of the gap delay (xd3) 160 ns after a rising clk edge, and the whole circuit stopped at the same snaps. Every RC node now drives a plain inverter. Without the feedback the nodes cross the threshold later, so the lead resistor went from 35 kΩ to 45 kΩ and the gap resistor from 80 kΩ to 100 kΩ, which keeps the gap at 16.9 to 27.1 ns and the lead at 5.4 to 8.7 ns over the corners (`make bench-clocks`). The clock generator of that stage (137 MOS, before the complementary networks of the next note) ran its clocks bench through at reltol=1e-3, with 480 accepted points a cycle against 915 at reltol=1e-4.
 
 ### Lines that must be low were held by charge alone
 Each 3.3 V line is a cross-coupled PMOS pair, and its NMOS set and reset networks did not cover every state. In φ2 with bs low neither network of pa_r conducted, so pa_r stayed low only on its own charge, and ph1a, phci, prst, pv_vb and ph1 floated in the same way for part of a cycle. The bottom-plate lines are now decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, and the two networks of every latch are complements of each other, so one side is always pulled to VSS. The controls get their complements from inverters, and no source sits on a logic node. The clock generator grew from 137 to 165 MOS.
@@ -137,6 +146,21 @@ Extraction gave Cv 0.97 fF of coupling to sum against 0.39 fF for a unit of the 
 
 ### LVS refused the wire loads
 LVS treats the schematic's cparasitic wire loads as ideal elements that cannot be drawn. Once integrator1 is drawn its wire loads leave the schematic, and the extracted netlist carries the real ones.
+
+### Switch lines and bank plates coupled into the summing node and the Ci1 plate
+The first drawn integrator1 ran the plate track of every array row under the metal5 bottom plates of the bank units and beside the other groups' tracks. It also put sum next to az, and ph1a, ph1a_b, plate, fb, phci and phci_b side by side in the metal3 channels. The extracted plate coupled to bot_a, bot_b and bot_c by 59.8, 52.3 and 26.8 fF, sum to az by 6.0 fF, phci to fb by 9.7 fF and ph1a_b to plate by 2.3 fF. Two equal bs = 1 cycles stepped by −162.4 and −205.6 mV (benches/charge.sp at tt), and the cell left −1.8 fC a cycle with X = 0. The summing-node and Ci1 switches now sit in the row under the array, with their NMOS halves in a p-substrate gap between two n-wells, so sum and plate run only in metal3 lines on the far side of that row and never enter a channel. The array has VSS metal4 under it, open only at each unit's own via, and VSS metal3 tracks beside every plate track. Each Ci1 block is ringed with VSS metal5. The extracted couplings of plate to the bank plates are now 0, sum to az, fb and out 0.14 fF in all, and sum to every switch line at most 0.035 fF. The two steps are −160.40 and −160.32 mV, and charge_fc is +0.147 fC (benches/charge.sp at tt, extracted).
+
+### Metal5 spacing beside a plate edge
+A VSS metal5 line between bottom plates at the 3.3 µm pitch broke M5.e, which asks 0.24 µm beside lines wider than 0.195 µm over a parallel run of more than 1 µm. The pitch is now 3.66 µm, which leaves 0.24 µm on both sides of a 0.205 µm line.
+
+### Ci1 plate load slowed the settling
+With a VSS metal5 line around every Ci1 unit and a shielded plate track in every row, the plate carried 337 fF to VSS. This load sits on the OTA output in φ2, and settle_error_frac was 2.15e-4 at tt (benches/settling.sp, extracted). The same deck with that capacitor taken out of the netlist read −2.0e-5, and with 100, 150, 200 and 250 fF it read 1.1e-5, 4.0e-5, 7.9e-5 and 1.22e-4. The bank bottom plates' load to VSS moved it only to 1.95e-4. Ci1 now sits in ten 2 × 2 blocks, so a block needs VSS metal5 on its outer edges only. A row pair shares one plate track in its gap, which cuts the plate tracks from 780 µm to about 200 µm. The plate carries 140 fF to VSS, and settle_error_frac is 2.5e-5, 6.5e-6 and 2.5e-5 at tt, ss_cold and ff_hot.
+
+### Gate fringe of the summing-node switches
+The extraction counts about 0.014 fF between a full-length source or drain contact and its gate. In the first version of the new row, the ph1a gate lines of the narrow switches also ran 4 µm beside the sum poly of xm2, and the sum line passed over the gate ends of the switches, so sum to ph1a was 0.091 fF against 0.05 fF. The sum and plate sides of a switch now take one contact at the far end of the diffusion. The switches sit against the channel, so their gate lines are short, and the far-side line is 0.8 µm beyond the row. Sum to ph1a and ph1a_b is now 0.033 and 0.035 fF.
+
+### Unequal top-plate wiring of the groups
+After Ci1 moved into blocks and Cb moved inward, the mean extracted coupling of sum to a unit's bottom plate was 0.394, 0.402 and 0.439 fF for bank A, bank B and Cb. Units beside the dummy ring or a Ci1 block get less metal6 over their plate edges (0.25 to 0.44 fF, against 0.45 fF inside the array). The placement is now an explicit point-symmetric map in which A, B and Cb hold equal shares of such units. A VSS metal5 line also separates the sum plate of the exit unit from the bank B unit above it, which had added 0.3 fF to bot_b. The means are 0.4008, 0.4013 and 0.4001 fF.
 
 ## Whole circuit
 
@@ -175,3 +199,21 @@ The first d_cosim wrapper put both 16-bit codes on its output vector (42 bits). 
 
 ### Figures lost in the progress line
 ngspice prints its progress without a newline, so a line written by $display could land behind it and not be read. Each $display now starts with a newline.
+
+## Logic on sg13g2_stdcell
+
+### Undriven outputs after synthesis
+Yosys found 42 undriven outputs, because without the Liberty file the kit's cells were boxes with no port directions. flow/synth.tcl reads the Liberty file (read_liberty -lib) before it synthesises.
+
+### Routing stuck at three violations
+The detailed router ended with two Metal3 shorts and one spacing error between edge pins and VDD. The platform's core margin of 17.5 µm puts the outer TopMetal ring 1 µm inside the die edge, where the Metal3 edge pins reach its via stacks. A core margin of 20 µm routes with no violation.
+
+### Clock root over its fanout limit
+At a buffer distance of 100 µm the clock root drove 16 buffers against the Liberty fanout limit of 8. 50 µm gives a tree of four levels with no violator.
+
+### No per-corner slack report
+This OpenROAD has no corner option on its worst-slack report. flow/run_flow.py opens one session for each corner, with only that corner's Liberty file.
+
+### A wrong clock name passed the flow
+A wrong clock port name in the constraints ran through the whole stock flow with no error and left an infinite slack. flow/run_flow.py now fails on an infinite slack and on any warning of the timer or of check_setup.
+

@@ -43,9 +43,9 @@ op
 let dvbe_b = v(vbe_r) - v(vbe_l)
 
 * the pair's own share of ptat error, in C at this temperature
-* n = 1.026 is the emission coefficient fitted to the typical sweep (tsmon/constants.json)
+* n and d are the fit of dVBE to the typical sweep in tsmon/constants.json
 let kelvin = v(celsius) + 273.15
-let dvbe_nominal = 1.026*8.617333e-5*kelvin*ln(5)
+let dvbe_nominal = 1.075159*8.617333e-5*kelvin*ln(5) - 0.0020472
 let dvbe_error_c = ((op1.dvbe_a + dvbe_b)/2/dvbe_nominal - 1)*kelvin
 let dvbe_mv = 500*(op1.dvbe_a + dvbe_b)
 let swap_split_uv = 1e6*(op1.dvbe_a - dvbe_b)

@@ -15,7 +15,7 @@ CORNERS = {
 }
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
-# one session a corner, on the routed database and its extracted RC
+# one OpenROAD run a corner, on the routed database and its extracted RC
 READ_CORNER = """\
 read_db {odb}
 read_liberty {liberty}
@@ -66,15 +66,15 @@ def read_drc(text):
 
 
 def read_timing(text):
-    """Setup and hold slack of one corner's session, in ns."""
+    """Setup and hold slack of one corner's OpenROAD run, in ns."""
     # A name that matches nothing or an unconstrained port leaves the slack
     # looking good, so any warning of the timer or of check_setup fails.
     warnings = re.findall(r"^(?:\[WARNING|\[ERROR|Warning:|Error:).*$", text, re.M)
     if warnings:
-        raise ReportError(f"the timing session warns: {warnings[0]}")
+        raise ReportError(f"the timing run warns: {warnings[0]}")
     units = re.findall(r"^\s*time\s+(\S+)\s*$", text, re.M)
     if units != ["1ns"]:
-        raise ReportError(f"the session reports times in {units or 'no unit'}, not in 1ns")
+        raise ReportError(f"the timing run reports times in {units or 'no unit'}, not in 1ns")
     slacks = []
     for check in ("max", "min"):
         found = re.findall(rf"^worst slack {check} (\S+)\s*$", text, re.M)
@@ -89,14 +89,14 @@ def read_routes(text):
     antennas = re.findall(r"Found (\d+) net violations", text)
     unrouted = re.findall(r"^unrouted nets: (\d+)\s*$", text, re.M)
     if len(antennas) != 1 or len(unrouted) != 1:
-        raise ReportError(f"the session gives {len(antennas)} antenna counts and {len(unrouted)} unrouted counts, not one each")
+        raise ReportError(f"the check run gives {len(antennas)} antenna counts and {len(unrouted)} unrouted counts, not one each")
     return int(antennas[0]), int(unrouted[0])
 
 
 def figures(drc_text, routes_text, timing_texts):
-    """The flow's figures; timing_texts maps each corner to its session log."""
+    """The flow's figures; timing_texts maps each corner to its timing log."""
     if sorted(timing_texts) != sorted(CORNERS):
-        raise ReportError(f"the timing sessions are {sorted(timing_texts)}, not {sorted(CORNERS)}")
+        raise ReportError(f"the timing runs are {sorted(timing_texts)}, not {sorted(CORNERS)}")
     slacks = {corner: read_timing(text) for corner, text in timing_texts.items()}
     antennas, unrouted = read_routes(routes_text)
     return {
@@ -119,7 +119,7 @@ def report(path):
 def electrical_violators(text):
     _, marker, rest = text.partition("== electrical\n")
     if not marker:
-        raise ReportError("the session has no electrical report")
+        raise ReportError("the timing run has no electrical report")
     return sum("(VIOLATED)" in line for line in rest.splitlines())
 
 

@@ -40,13 +40,13 @@ The whole circuit converts on transistors in ngspice, but none of its sequence r
 | noise of a temperature reading, rms (.noise estimate) | | 0.47 C | 0.36 C | 0.58 C | extracted integrator1, bench noise |
 | noise of a rail reading, rms (.noise estimate) | | 4.3 mV | 3.8 mV | 5.0 mV | extracted integrator1, bench noise |
 | σ of the 1:5 pair current ratio, 10 samples | ≤ 0.5% | 0.35% | 0.46% | 0.29% | schematic, bench mismatch_frontend |
-| σ of the A and B average of ΔVBE before the trim, 10 samples | ≤ 0.7 C | 0.67 C | 0.67 C | 0.66 C | schematic, bench mismatch_frontend |
+| σ of the A and B average of ΔVBE before the trim, 10 samples | ≤ 0.7 C | 0.67 C | 0.68 C | 0.66 C | schematic, bench mismatch_frontend |
 | trim step at code 16 / range of codes 0 to 31 | 2.5% | 2.49% / −39.9 to +37.3% | 2.49% | 2.49% | schematic, bench frontend |
 | summing-node charge a cycle with X = 0, 10 samples (temperature minus grounded mode: −0.003 to +0.003 fC against ±0.005) | ±0.5 fC | −0.000 to +0.045 fC | −0.008 to +0.021 fC | +0.009 to +0.075 fC | extracted integrator1, bench mismatch_charge |
 | u1 at the Ci1 opening against its final value, full-scale step | ±1e-4 | 2.0e-5 | 1.27e-4 | 3.5e-5 | extracted integrator1, bench settling |
 | comparator offset referred to u1, σ and worst of 10 samples | ±60 mV | 15.9 / 33.7 mV | 16.7 / 30.3 mV | 15.9 / 37.9 mV | schematic, bench mismatch_comparator |
 | non-overlap gap of the bottom-plate lines | ≥ 15 ns | 21.0 ns | 27.1 ns | 16.9 ns | schematic, bench clocks |
-| lead of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 6.9 ns | 8.7 ns | 5.4 ns | schematic, bench clocks |
+| advance of φ1a and φ2a over the bottom-plate lines | ≥ 5 ns | 6.9 ns | 8.7 ns | 5.4 ns | schematic, bench clocks |
 | auto-zero and Ci1 switches both open | 2 to 10 ns | 7.0 to 8.2 ns | 9.7 to 11.8 ns | 5.4 to 6.4 ns | schematic, bench clocks |
 | Ci1 opening after the comparator edge | 100 to 200 ns | 133 ns | 165 ns | 107 ns | schematic, bench clocks |
 | comparator polarity errors and glitches | 0 | 0 | 0 | 0 | schematic, bench decision |

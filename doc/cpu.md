@@ -54,4 +54,4 @@ A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retr
 
 ## CI
 
-.ci/run prints its own duration. In the working tree of this version, `signoff run signoff/tsmon.toml` took 2079 s on 8 cores and 172 minutes of CPU. The eight sequence runs, each stopped after 10 minutes, take 80 of those minutes, the model bench with its 33 runs and the planted pair-ratio fault, which runs them again, about 55, and the OTA, charge and comparator mismatch benches most of the rest. On a machine with two cores the same work needs about 90 minutes, with signoff/integrator1.toml and the unit tests on top.
+.ci/run prints its own duration. On a clean clone with an empty HOME, .ci/run of this design took 2250 s on 8 cores and ended SIGNOFF OPEN with 33 of 45 spec items passed. In the working tree, `signoff run signoff/tsmon.toml` took 2079 s on 8 cores and 172 minutes of CPU. The eight sequence runs, each stopped after 10 minutes, take 80 of those minutes, the model bench with its 33 runs and the planted pair-ratio fault, which runs them again, about 55, and the OTA, charge and comparator mismatch benches most of the rest. On a machine with two cores the same work needs about 90 minutes, with signoff/integrator1.toml and the unit tests on top. The longest runs that end in CI are the OpenROAD flow (about 3.6 minutes) and each model bench run (40 to 63 s); the eight sequence runs are the longest of all and are stopped at 10 minutes.

@@ -102,7 +102,7 @@ Drawn integrator1 (layout/integrator1.py):
 
 ## Noise
 
-benches/noise.sp runs .noise on integrator1 in φ2 with its switches, its own front end and its loads, and weights the output spectrum by the correlated double sampling, 4·sin²(π·f·0.63 µs), between the auto-zero and Ci1 openings. An input noise of one cycle enters the sinc² result with the weight of that cycle's bit, so one conversion divides it by 9.8. These are .noise estimates.
+benches/noise.sp runs .noise on the extracted integrator1 in φ2 with its switches, its own front end and its loads (schematics), and weights the output spectrum by the correlated double sampling, 4·sin²(π·f·0.63 µs), between the auto-zero and Ci1 openings. An input noise of one cycle enters the sinc² result with the weight of that cycle's bit, so one conversion divides it by 9.8. These are .noise estimates.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

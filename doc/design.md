@@ -109,7 +109,7 @@ With a1 = 0.25 and a2 = 0.5, the weights k1 = 2/a1 and k2 = 1/(a1·a2) are equal
 
 While run is low, φ1, φ1a and rst are forced on, every φ2 term is off and cmp_clk is low.
 
-The phases come from the two clk edges through three RC delays on VDDL: x, which sets the Ci1 opening after the rising edge and is emptied at the falling edge, then a1 for the lead of φ1a and φ2a, then a3 for the non-overlap gap. Each RC node drives a plain inverter with no feedback. The bottom-plate lines are decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, together with bs, mode0, mode1 and their complements. Every 3.3 V line is a cross-coupled PMOS pair whose two sides are pulled to VSS by complementary hv NMOS networks driven from VDDL, so one side is always held low, and no transistor has its source on a logic node.
+The phases come from the two clk edges through three RC delays on VDDL: x, which sets the Ci1 opening after the rising edge and is emptied at the falling edge, then a1 for the advance of φ1a and φ2a, then a3 for the non-overlap gap. Each RC node drives a plain inverter with no feedback. The bottom-plate lines are decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, together with bs, mode0, mode1 and their complements. Every 3.3 V line is a cross-coupled PMOS pair whose two sides are pulled to VSS by complementary hv NMOS networks driven from VDDL, so one side is always held low, and no transistor has its source on a logic node.
 
 ## Timing
 

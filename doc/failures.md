@@ -110,7 +110,7 @@ The gate that reads the slow RC node switches near 0.6·VDDL, and the node never
 Shifter PMOS of 0.3/0.8 µm were nearly as strong as an NMOS driven from 1.08 V, and the gap went to −1.2 ns at ss_cold. Longer PMOS (0.3/2 µm) and a stronger discharge of the delay node fixed it.
 
 ### Delay stages that snapped inside one time step
-The lead and gap delays read their RC node through an inverter with a feedback resistor from its output, and the φ2a delay node x had a PMOS that pulled it up once its inverter switched. Each snap is a regenerative event that happens inside one time step. At reltol=1e-3 the clocks bench stopped at the snap of the gap delay (xd3) 160 ns after a rising clk edge, and the whole circuit stopped at the same snaps. Every RC node now drives a plain inverter. Without the feedback the nodes cross the threshold later, so the lead resistor went from 35 kΩ to 45 kΩ and the gap resistor from 80 kΩ to 100 kΩ, which keeps the gap at 16.9 to 27.1 ns and the lead at 5.4 to 8.7 ns over the corners (`make bench-clocks`). The clock generator of that stage (137 MOS, before the complementary networks of the next note) ran its clocks bench through at reltol=1e-3, with 480 accepted points a cycle against 915 at reltol=1e-4.
+The advance and gap delays read their RC node through an inverter with a feedback resistor from its output, and the φ2a delay node x had a PMOS that pulled it up once its inverter switched. Each snap is a regenerative event that happens inside one time step. At reltol=1e-3 the clocks bench stopped at the snap of the gap delay (xd3) 160 ns after a rising clk edge, and the whole circuit stopped at the same snaps. Every RC node now drives a plain inverter. Without the feedback the nodes cross the threshold later, so the advance resistor went from 35 kΩ to 45 kΩ and the gap resistor from 80 kΩ to 100 kΩ, which keeps the gap at 16.9 to 27.1 ns and the advance of φ1a and φ2a at 5.4 to 8.7 ns over the corners (`make bench-clocks`). The clock generator of that stage (137 MOS, before the complementary networks of the next note) ran its clocks bench through at reltol=1e-3, with 480 accepted points a cycle against 915 at reltol=1e-4.
 
 ### Lines that must be low were held by charge alone
 Each 3.3 V line is a cross-coupled PMOS pair, and its NMOS set and reset networks did not cover every state. In φ2 with bs low neither network of pa_r conducted, so pa_r stayed low only on its own charge, and ph1a, phci, prst, pv_vb and ph1 floated in the same way for part of a cycle. The bottom-plate lines are now decoded from two windows, p1 while a1 and a3 are high and p2 while both are low, and the two networks of every latch are complements of each other, so one side is always pulled to VSS. The controls get their complements from inverters, and no source sits on a logic node. The clock generator grew from 137 to 165 MOS.
@@ -190,7 +190,7 @@ The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during t
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a lead at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still have their sources on logic nodes against the rule of the plan. They are listed in signoff/pending and go with the rewrite of the clock generator. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs D), reads −0.23, −0.43 and −0.79 C at −40, 27 and 85 C, and μT' lies 0.11% below 16·ΔVBE/Vref at 27 C.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a advance at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still had their sources on logic nodes. The rewrite of the clock generator with complementary networks to VSS on every line ("Lines that must be low were held by charge alone") removed them. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs D), reads −0.23, −0.43 and −0.79 C at −40, 27 and 85 C, and μT' lies 0.11% below 16·ΔVBE/Vref at 27 C.
 
 ## Control logic in ngspice
 
@@ -212,8 +212,22 @@ The detailed router ended with two Metal3 shorts and one spacing error between e
 At a buffer distance of 100 µm the clock root drove 16 buffers against the Liberty fanout limit of 8. 50 µm gives a tree of four levels with no violator.
 
 ### No per-corner slack report
-This OpenROAD has no corner option on its worst-slack report. flow/run_flow.py opens one session for each corner, with only that corner's Liberty file.
+This OpenROAD has no corner option on its worst-slack report. flow/run_flow.py starts one OpenROAD run for each corner, with only that corner's Liberty file.
 
 ### A wrong clock name passed the flow
 A wrong clock port name in the constraints ran through the whole stock flow with no error and left an infinite slack. flow/run_flow.py now fails on an infinite slack and on any warning of the timer or of check_setup.
+
+## Model bench
+
+### Supply reading 1.2% off over temperature
+The product conversion took ΔVBE as n·kT/q·ln 5 with one fitted n. On the front end's typical sweep that form is 1.2% off at −40 C and 0.9% at 85 C, and the model bench read the rail 1.0 to 1.2% high at every corner. tools/fit_constants.py now fits an offset d beside n (d = −2.05 mV, 0.16% left over the sweep), and the rail error is −0.47 to −0.19% over the samples.
+
+### A harmless singular matrix voided a sample
+At ss_cold one sample's front-end sweep at −40 C printed "singular matrix" at its first iteration and then converged by gmin stepping. tsmon/model_bench.py failed the run on that line, which voided temperature_error at that corner. The warning is now passed over when gmin stepping completes within the next lines, and still fails the run otherwise.
+
+### Leak of the extracted integrator1 in the charge figures
+With one cycle a mode from the reset (T, G, S), q_t − q_g read −0.09 fC, because the extracted integrator1 lost about 4% of u1 − vcm a cycle before its layout was shielded. The charge deck places a grounded cycle on each side of the supply step, takes the leak from them and refers every step to u1 = vcm. The first step after the reset differs from later ones by about 0.05 mV and is left out.
+
+### Front-end operating points too slow
+Each op of the front end needed about 320 iterations of gmin stepping. Every trim candidate and every temperature is now one dc sweep over both swap states and the supplies from one operating point, in one ngspice process, so the mismatch sample holds through the trim search.
 

@@ -87,7 +87,7 @@ xdac_cascode pair_gate vcm dac_sum VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p 
 
 * pair sources
 xpair_ref pair_gate pair_gate VDDA VDDA sg13_hv_pmos w=2.77u l=12u as=0.942p ad=0.942p ps=6.22u pd=6.22u $ sets 2 uA a unit at code 16, 27 C
-xunit_0 source_small pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit, 72 um2 for 0.2% ratio sigma
+xunit_0 source_small pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit, 72 um2 keeps the ratio sigma under 0.5%
 xunit_1 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
 xunit_2 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit
 xunit_3 source_large pair_gate VDDA VDDA sg13_hv_pmos w=6u l=12u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA unit

@@ -110,7 +110,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
      - Every line of the clock generator is now a latch whose two sides are pulled to VSS by complementary NMOS networks, decoded from the windows p1 and p2 and the controls with their complements, so one side is always held low and no source sits on a logic node (done).
-     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. Single whole-circuit conversions outside signoff (README, runs D) read −0.23, −0.43 and −0.79 C at −40, 27 and 85 C; the row itself needs a sequence run in signoff (reading_typical, in signoff/pending).
+     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. The reading on transistors is not measured on this version: the row needs a sequence run in signoff (reading_typical, in signoff/pending).
    * - 16
      - serious
      - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
@@ -142,7 +142,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - None yet. The supply budget holds the extra 1 µA.
      - Open, listed in signoff/pending.
 
-Later runs on the drawn integrator1 and the .noise estimate found three more cases.
+Later runs on the drawn integrator1 and the .noise estimate found three more cases, and a reading of the results tables a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -168,4 +168,8 @@ Later runs on the drawn integrator1 and the .noise estimate found three more cas
      - In the drawn integrator1 the Ci1 bottom plate, which floats in φ1, couples by 26.8 fF to Cb's bottom plate and by 52 to 60 fF to the bank bottom plates. When Cb returns from vbe_l to VSS after a bit 1, Ci1 keeps about −9 fC, so a second bs = 1 cycle steps u1 by −205.6 mV against −161.8 mV.
      - The summing-node and Ci1 switches sit in their own row under the array, so sum and plate never enter a channel. VSS metal4 lies under the whole array, VSS tracks run beside every plate track, and Ci1 stands in ten 2 × 2 blocks ringed with VSS metal5. The extracted plate couples 0 fF to the bank plates and sum 0.14 fF to az, fb and out.
      - benches/charge.sp at tt: two bs = 1 cycles step by −160.92 and −160.85 mV. Rows summing_charge (−0.008 to +0.075 fC over 30 samples) and summing_charge_modes (−0.003 to +0.003 fC) on the extracted integrator1.
-
+   * - 25
+     - moderate
+     - The results tables gave three whole-circuit figures from the previous version's schematic as this circuit's.
+     - They read "not measured on this version".
+     - The rows pair_error and reading_typical in signoff/pending.

@@ -25,7 +25,7 @@ tsmon is the temperature and supply monitor of an optical transceiver's digital 
 
 ## Results
 
-The whole circuit converts on transistors in ngspice, but none of its sequence runs ends inside signoff: one run needs about 3 h of one thread at the only step settings that converge, against the plan's 20 minutes, so the whole-circuit rows stand in signoff/pending with their best figures from single conversions outside signoff (runs D below, doc/cpu.md). Everything else is judged row by row in `signoff run signoff/tsmon.toml`: the model fed by the transistor blocks of each corner and mismatch sample, the first integrator as drawn and extracted, the other blocks as schematics, and the logic on sg13g2_stdcell with its flow. Only a run whose last line is SIGNOFF PASS is signed off, and the open rows are listed in signoff/pending.
+The whole circuit converts on transistors in ngspice, but none of its sequence runs ends inside signoff: one run needs about 3 h of one thread at the only step settings that converge, against the plan's 20 minutes, so the whole-circuit rows stand in signoff/pending and their figures are not measured on this version (doc/cpu.md). Everything else is judged row by row in `signoff run signoff/tsmon.toml`: the model fed by the transistor blocks of each corner and mismatch sample, the first integrator as drawn and extracted, the other blocks as schematics, and the logic on sg13g2_stdcell with its flow. Only a run whose last line is SIGNOFF PASS is signed off, and the open rows are listed in signoff/pending.
 
 | figure | specification | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
@@ -53,12 +53,12 @@ The whole circuit converts on transistors in ngspice, but none of its sequence r
 | logic bench failures / conversions checked | 0 / ≥ 6 | 0 / 15 | | | model and RTL, bench logic |
 | unknown outputs after reset | 0 | 0 | | | gate netlist, bench reset |
 | routing violations / worst setup and hold slack, slow and fast corners with 5% derate | 0 / ≥ 0 | 0 / 98.66 ns / 0.125 ns | | | OpenROAD flow, bench flow |
-| temperature read from μT' = 2·(μT − μ0), nominal trim, state A, at −40 / 27 / 85 C | ±3 C | −0.23 / −0.43 / −0.79 C | | | runs D |
-| μS − μ0 of a supply and a grounded conversion at 3.3 V, against VDD/(10·Vref) | ±1.5% | −0.023% | −0.009% | −0.030% | runs D |
-| supply current at 3.3 V, mean over a temperature conversion | ≤ 120 µA | 55.7 µA at 27 C (44.2 at −40 C, 65.5 at 85 C) | | | runs D |
-| offset of the grounded conversion referred to VDD, before subtraction | reported | +23.8 mV | +6.8 mV | +53.6 mV | runs D |
+| temperature read from μT' = 2·(μT − μ0), nominal trim, state A, at −40 / 27 / 85 C | ±3 C | not measured on this version | | | sequence bench (signoff/pending) |
+| μS − μ0 of a supply and a grounded conversion at 3.3 V, against VDD/(10·Vref) | ±1.5% | not measured on this version | | | sequence bench (signoff/pending) |
+| supply current at 3.3 V, mean over a temperature conversion | ≤ 120 µA | 55.7 µA at 27 C (44.2 at −40 C, 65.5 at 85 C) | | | schematic of the previous version, runs D |
+| offset of the grounded conversion referred to VDD, before subtraction | reported | not measured on this version | | | sequence bench (signoff/pending) |
 
-The block figures come from `signoff run signoff/tsmon.toml` of this version (the supply current from `signoff sim signoff/tsmon.toml supply_current` at each corner). Runs D are the sequence deck's circuit, sources and step settings (reltol=1e-4, chgtol=1e-14, 10 ns step limit) in plain ngspice, outside signoff, on the schematic of the previous version: the clock generator of this version, but the first integrator before it was drawn, with its estimated wire loads, the front end before its 6/12 µm pair units and follower-gate capacitors, the comparator before its 1/8 µm loads, and the logic as RTL. Each ran one conversion in state A after a wait cut to 12 cycles, with the logic's first mode set to temperature, grounded or supply in a test build. A reading combines the temperature and grounded runs at the same temperature. The datasheet (doc/datasheet.md) holds the pins, the sequence, the curves and the area.
+The block figures come from `signoff run signoff/tsmon.toml` of this version (the supply current from `signoff sim signoff/tsmon.toml supply_current` at each corner). Runs D are single conversions in state A of the sequence deck's circuit, sources and step settings (reltol=1e-4, chgtol=1e-14, 10 ns step limit) in plain ngspice, outside signoff, on the schematic of the previous version: the clock generator of this version, but the first integrator before it was drawn, with its estimated wire loads, the front end before its 6/12 µm pair units and follower-gate capacitors, the comparator before its 1/8 µm loads, and the logic as RTL. Only the supply current of their temperature conversions is given; at 27 C it is within 3% of the 57.4 µA that the bench supply_current reads on this version. The datasheet (doc/datasheet.md) holds the pins, the sequence, the curves and the area.
 
 ## Layout
 

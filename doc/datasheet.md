@@ -64,9 +64,9 @@ VDDA = 3.3 V, VDDL = 1.2 V and 27 C unless stated. The corners are tt (3.3 V, 27
 | temperature error after the one-point trim, −40 to 85 C, 10 mismatch samples | ±3 C | −0.47 to +0.54 C | −0.56 to +0.54 C (ff_hot) | model fed by the transistor blocks, bench model |
 | supply reading error after the gain trim, 3.0 to 3.6 V, −40 to 85 C | ±1.5% | −0.37 to −0.23% | −0.47% (ss_cold) | model, bench model |
 | residual offset after the pair subtraction, referred to VDD | ±10 mV | not measured | | model (signoff/pending) |
-| μS − μ0 of a transistor conversion pair at 3.3 V against VDD/(10·Vref) | ±1.5% | −0.023% | −0.030% (ff_hot) | schematic of the previous version, runs D of the README |
-| temperature read on transistors, nominal trim, state A alone | ±3 C | −0.43 C at 27 C | −0.79 C at 85 C | schematic of the previous version, runs D |
-| offset of the grounded conversion before subtraction, referred to VDD | reported | +23.8 mV | +53.6 mV (ff_hot) | schematic of the previous version, runs D |
+| μS − μ0 of a transistor conversion pair at 3.3 V against VDD/(10·Vref) | ±1.5% | not measured on this version | | sequence bench (signoff/pending) |
+| temperature read on transistors, nominal trim, state A alone | ±3 C | not measured on this version | | sequence bench (signoff/pending) |
+| offset of the grounded conversion before subtraction, referred to VDD | reported | not measured on this version | | sequence bench (signoff/pending) |
 | model against transistors, μ at 27 C | ±0.001 | not measured | | signoff/pending |
 | first-integrator OTA DC gain | ≥ 66 dB | 74.4 dB | 71.6 dB (ff_hot) | extracted integrator1, bench ota |
 | first-integrator phase margin | ≥ 60° | 94.0° | 91.3° (ff_hot) | extracted integrator1, bench ota |

@@ -190,7 +190,7 @@ The integrators' fold nodes carry 1 to 2 fF and swing volts in one step during t
 The clock generator costs about 900 accepted time points a cycle in its own bench. A second design with fewer devices (125 MOS against 152) saved 6%, and chains of fast inverters in place of the short delay stages made it slower. Most points go into the slow ramp of the 100 to 200 ns delay and into the cross-coupled level-shifter latches.
 
 ### The whole-circuit reading is 6 C high
-Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a advance at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still had their sources on logic nodes. The rewrite of the clock generator with complementary networks to VSS on every line ("Lines that must be low were held by charge alone") removed them. The present design, in single conversions of the whole circuit outside signoff at tt (README, runs D), reads −0.23, −0.43 and −0.79 C at −40, 27 and 85 C, and μT' lies 0.11% below 16·ΔVBE/Vref at 27 C.
+Two runs of the sequence deck outside signoff, at tt and 27 C, converted one temperature and one grounded sequence on transistors. μT came out 3.8e-3 above 16·ΔVBE/Vref of the front end's operating point, and μ0 4e-4 below 8·ΔVBE/Vref, so μT' was 1.6% high and the reading +5.96 C. The cause is in the clock generator. Its gap-reset devices had their sources on the VDDL nodes a1b and a3b, which sit at VDDL in φ2, so each of them acted as a source follower and lifted a line that must be low to about VDDL − Vth. pc_g rose to 0.72 V in a bit-1 φ2, Cb's bottom plate then drained vbe_l, and every bit 1 removed about 1.56 fC too little. A charge missing from the reference scales μT and μ0 alike, so it does not cancel in μT'. The set devices of ph1a_b and phci_b were followers of the same kind and opened the PMOS halves of the auto-zero and Ci1 switches early. Every gap reset and both set devices are now series stacks to VSS. The clocks bench keeps every timing figure within the table of doc/design.md at tt, ss_cold and ff_hot with them, but the φ1a advance at ff_hot fell from 5.9 ns to 5.1 ns. The set devices of the other latches, and the reset devices of phci, en_a and swap_a, still had their sources on logic nodes. The rewrite of the clock generator with complementary networks to VSS on every line ("Lines that must be low were held by charge alone") removed them. The reading of the present circuit on transistors is not measured, because no sequence run ends inside signoff (reading_typical, in signoff/pending).
 
 ## Control logic in ngspice
 

@@ -6,11 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 CONFIG = "signoff/tsmon.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -26,6 +22,16 @@ PASSIVES = ("cap_cmim", "rppd", "rhigh", "rsil")
 
 class DataError(RuntimeError):
     pass
+
+
+def pyplot():
+    # matplotlib only for the curves; the area count runs without it
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
 
 
 def number(word, params=None):
@@ -126,18 +132,18 @@ def columns(path, *indices):
 
 
 def figure(name):
-    fig, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    fig, axis = pyplot().subplots(figsize=(5.0, 3.2), dpi=100)
     return fig, axis
 
 
 def save(fig, name):
     fig.tight_layout()
     fig.savefig(PLOTS / f"{name}.png")
-    plt.close(fig)
+    pyplot().close(fig)
 
 
 def loop_gain():
-    fig, (gain, phase) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    fig, (gain, phase) = pyplot().subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
     for corner in CORNERS:
         (folder,) = simulate("ota", corner)
         frequency, magnitude, _, angle = columns(folder / "loop_gain.txt", 0, 1, 2, 3)

@@ -32,7 +32,7 @@ constants:
 	$(PYTHON) tools/fit_constants.py
 
 # once, outside CI: the shortest benches at the crossings of the ranges, recorded in doc/crossings.md
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) tools/crossings.py
 
 benches: bench-frontend bench-charge bench-clocks bench-decision bench-frontend_load

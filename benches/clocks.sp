@@ -1,4 +1,4 @@
-clockgen phase timing, lead and non-overlap
+clockgen phase timing, advance and non-overlap
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vlogic}
@@ -90,7 +90,7 @@ set bottom1low = ( pv_vb ph1_b )
 set bottom2 = ( pa_r pa_l pb_r pb_l pc_l pc_g pv_g )
 
 let gap = 1
-let lead = 1
+let advance = 1
 let cimin = 1
 let cimax = 0
 let cisum = 0
@@ -309,8 +309,8 @@ while c lt 9
   if nbp lt 3
     let misses = misses + 1
   end
-  if bpoff - advoff lt lead
-    let lead = bpoff - advoff
+  if bpoff - advoff lt advance
+    let advance = bpoff - advoff
   end
   let c = c + 1
 end
@@ -452,7 +452,7 @@ while c lt 9
   end
 
   * phi2a end, Ci1 opens, and the auto-zero closes after it
-  * A reset cycle keeps Ci1 closed, so it is left out of the delay, the gap and the phi2a lead.
+  * A reset cycle keeps Ci1 closed, so it is left out of the delay, the gap and the phi2a advance.
   if (c ne 1) & (c ne 7)
     let tci = -1
     let tcib = -1
@@ -517,8 +517,8 @@ while c lt 9
     if nbp lt 3
       let misses = misses + 1
     end
-    if bpoff - advoff lt lead
-      let lead = bpoff - advoff
+    if bpoff - advoff lt advance
+      let advance = bpoff - advoff
     end
     let ta = -1
     let tab = -1
@@ -689,7 +689,7 @@ let misses = misses + (naz lt 10)
 let az_gap_min_ns = azmin*1e9
 let az_gap_max_ns = azmax*1e9
 let gap_ns = gap*1e9
-let lead_ns = lead*1e9
+let advance_ns = advance*1e9
 let ci_delay_ns = cisum/cin*1e9
 let ci_delay_min_ns = cimin*1e9
 let ci_delay_max_ns = cimax*1e9
@@ -700,7 +700,7 @@ let cmp_clk_fall_ns = cmpfall*1e9
 let idd_ua = -idda*1e6
 let iddl_ua = -iddl*1e6
 echo "gap_ns = $&gap_ns"
-echo "lead_ns = $&lead_ns"
+echo "advance_ns = $&advance_ns"
 echo "ci_delay_ns = $&ci_delay_ns"
 echo "ci_delay_min_ns = $&ci_delay_min_ns"
 echo "ci_delay_max_ns = $&ci_delay_max_ns"

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, against the specification alon
      - serious
      - No phase opened the auto-zero switch before the bottom-plate switches. A 1 ns early Cv switch leaves about 0.75 fC, 150 mV referred to VDD.
      - An advanced phase φ1a opens the auto-zero switch at least 5 ns ahead of every φ1 bottom-plate switch, and φ2a opens Ci1 ahead of every φ2 bottom-plate switch.
-     - ``make bench-clocks`` prints the leads and the non-overlap gap at each corner.
+     - ``make bench-clocks`` prints the advances and the non-overlap gap at each corner.
    * - 6
      - serious
      - A start-up figure counted against the run's own final value passes a core that stays dead.
@@ -110,7 +110,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The gap-reset devices of the bottom-plate latches in the clock generator, and the set devices of ph1a_b and phci_b, have their sources on VDDL logic nodes and act as source followers. pc_g rises to 0.72 V in a bit-1 φ2, Cb's bottom plate drains vbe_l, and every bit 1 removes 1.56 fC too little, which reads +6 C.
      - Every line of the clock generator is now a latch whose two sides are pulled to VSS by complementary NMOS networks, decoded from the windows p1 and p2 and the controls with their complements, so one side is always held low and no source sits on a logic node (done).
-     - The clocks bench at every corner, with rows for the gap, the leads, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. The reading on transistors is not measured on this version: the row needs a sequence run in signoff (reading_typical, in signoff/pending).
+     - The clocks bench at every corner, with rows for the gap, the advances, the Ci1 opening, the auto-zero gap, the levels at its sample points and its missing edges. The reading on transistors is not measured on this version: the row needs a sequence run in signoff (reading_typical, in signoff/pending).
    * - 16
      - serious
      - A sequence run costs about 3 h of one thread. Every looser step setting ends in 'timestep too small' with a NaN solution: for the kit's OSDI MOS, ngspice retries a failed Newton attempt from the failed iterate, so one non-convergence at a long step ends the run, and the long steps fail at the clock generator's events, which fall between the breakpoints of the sources.
@@ -120,7 +120,7 @@ A review of the first whole-circuit landing read every netlist and bench and ran
      - serious
      - The clocks, decision, charge and frontend benches gate nothing, so a clock generator that overlaps its phases or a comparator of the wrong polarity passes CI.
      - Their figures become rows of signoff/tsmon.toml.
-     - Rows on the clocks bench (gap, leads, Ci1 opening, auto-zero gap, cmp_clk and φ2s edges, level errors, missing edges), on the decision bench (polarity errors, glitches, failed measures), on the frontend bench (trim step and range), on the settling bench and on the mismatch benches, at every corner. The figures of the frontend_load bench are not rows yet (signoff/pending).
+     - Rows on the clocks bench (gap, advances, Ci1 opening, auto-zero gap, cmp_clk and φ2s edges, level errors, missing edges), on the decision bench (polarity errors, glitches, failed measures), on the frontend bench (trim step and range), on the settling bench and on the mismatch benches, at every corner. The figures of the frontend_load bench are not rows yet (signoff/pending).
    * - 18
      - serious
      - The ota, charge, loops and decision benches bias the blocks with resistors and an ideal vcm, so the OTA's unity-gain frequency at ss_cold reads 15.4 MHz against 11.5 MHz with the real bias.

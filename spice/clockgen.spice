@@ -59,7 +59,7 @@ xphold x run VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1
 xia0b x a0b VDDL VSS clockgen_drive
 xia0 a0b a0 VDDL VSS clockgen_drive
 
-* phi1a lead and non-overlap gap
+* phi1a advance and non-overlap gap
 xd1 a0 a1 a1b VDDL VSS clockgen_delay rs=45k cs=0.25p
 xd3 a1 a3 a3b VDDL VSS clockgen_delay rs=100k cs=0.3p
 
@@ -92,7 +92,7 @@ xlph1 ph1 ph1_b VDDA clockgen_latch
 xsph1 ph1_b p1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    ; overpowers the latch at 1.08 V
 xrph1 ph1 p1b VSS VSS sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* phi1a, from the phi2a delay to the lead delay
+* phi1a, from the phi2a delay to the advance delay
 xlph1a ph1a ph1a_b VDDA clockgen_latch_fast
 xsph1a ph1a_b a1 nsph1a VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; two in series
 xsph1as nsph1a a0 VSS VSS sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -275,7 +275,7 @@ xpq q qb VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u   
 xpqb qb q VDDA VDDA sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; a fifth of the nmos at ss_cold, so a 1.08 V gate wins
 .ends clockgen_latch
 
-* faster load for the auto-zero and Ci1 lines, whose slow edge sets the phase lead and the gap
+* faster load for the auto-zero and Ci1 lines, whose slow edge sets the phase advance and the gap
 .subckt clockgen_latch_fast q qb VDDA
 xpq q qb VDDA VDDA sg13_hv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u     ; four times the plain latch, the nmos are twice as wide
 xpqb qb q VDDA VDDA sg13_hv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u

@@ -2,7 +2,7 @@ import pytest
 
 from tools.crossings import RunError, outcome
 
-RUN = """clocks ss_cold_high: gap_ns=27.1, lead_ns=8.69, level_errors=0
+RUN = """clocks ss_cold_high: gap_ns=27.1, advance_ns=8.69, level_errors=0
 row clocks_az_gap_max, missed on the schematic: 11.8 ns (at most 10) at ss_cold_high
 Not a sign-off. Schematic of clockgen; runs in build/crossings/clocks_ss_cold_high/spec
 """
@@ -10,7 +10,7 @@ Not a sign-off. Schematic of clockgen; runs in build/crossings/clocks_ss_cold_hi
 
 def test_figures_and_missed_rows():
     figures, missed = outcome("clocks", RUN)
-    assert figures == ["gap_ns=27.1, lead_ns=8.69, level_errors=0"]
+    assert figures == ["gap_ns=27.1, advance_ns=8.69, level_errors=0"]
     assert missed == ["row clocks_az_gap_max, missed on the schematic: 11.8 ns (at most 10) at ss_cold_high"]
 
 

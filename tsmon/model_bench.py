@@ -508,7 +508,7 @@ def run_deck(folder, name, deck, wanted):
     return values
 
 
-class Session:
+class Pipe:
     """One ngspice process in pipe mode, so that the sample keeps its mismatch between analyses."""
 
     def __init__(self, folder, deck):
@@ -541,7 +541,7 @@ class Session:
         text = "".join(output)
         self.log.write(text)
         self.log.flush()
-        check_log(text, "frontend session")
+        check_log(text, "frontend pipe")
         return values_of(text)
 
     def close(self):
@@ -557,13 +557,13 @@ class Session:
 class Frontend:
     """Front end of the sample at a trim code, in both swap states, over temperature and supply."""
 
-    def __init__(self, session):
-        self.session = session
+    def __init__(self, pipe):
+        self.pipe = pipe
         self.code = None
 
     def set_code(self, code):
         if code != self.code:
-            self.session.command(*(f"alter vbit{bit} dc = {(code >> bit) & 1}" for bit in range(5)))
+            self.pipe.command(*(f"alter vbit{bit} dc = {(code >> bit) & 1}" for bit in range(5)))
             self.code = code
 
     def states(self, code, temperature, supplies):
@@ -573,7 +573,7 @@ class Frontend:
         count = len(supplies)
         if count == 1:
             sweep = "dc vstate 0 1 1"
-            self.session.command(f"alter vdda dc = {supplies[0]}")
+            self.pipe.command(f"alter vdda dc = {supplies[0]}")
         else:
             steps = [round(b - a, 9) for a, b in zip(supplies, supplies[1:])]
             if len(set(steps)) != 1:
@@ -584,7 +584,7 @@ class Frontend:
             for index in range(count):
                 point = state * count + index
                 prints.append(f"v(vbe_l)[{point}] v(vbe_r)[{point}] v(vdda)[{point}] v(state)[{point}]")
-        values = self.session.command("destroy all", f"option temp={temperature}", sweep,
+        values = self.pipe.command("destroy all", f"option temp={temperature}", sweep,
                                       "let points = length(v(vbe_l))", "print points", *(f"print {p}" for p in prints))
         if values.get("points") != 2 * count:
             raise BenchError(f"the sweep at {temperature} C gave {values.get('points')} points, not {2 * count}")
@@ -726,9 +726,9 @@ def main():
         names = ("vbe_l_a", "vbe_r_a", "vbe_l_b", "vbe_r_b")
         return dict(zip(names, vbe), vdd=supply, **blocks, **capacitance(capacitors, coefficients, temperature))
 
-    session = Session(folder, compose("frontend.sp", header, netlist))
+    pipe = Pipe(folder, compose("frontend.sp", header, netlist))
     try:
-        frontend = Frontend(session)
+        frontend = Frontend(pipe)
 
         # one-point trim at 27 C and 3.3 V
         trim_sets = {}
@@ -750,7 +750,7 @@ def main():
                 sets = runner.run(parameters(states[supply], supply, temperature), f"{temperature:+.0f}C_{supply:.2f}V")
                 points.append(Point(temperature, supply, sets))
     finally:
-        session.close()
+        pipe.close()
     stages["front end and model"] = time.monotonic() - started - sum(stages.values())
 
     at_corner = [point for point in points if point.supply == corner_supply]

@@ -20,8 +20,8 @@ The sequence deck (benches/sequence.sp) simulates the five blocks on transistors
 | part of the run | cost | run that measured it |
 |---|---|---|
 | wait cycle (phases static, clock input toggling) | about 2.8 s a cycle | sequence deck at tt, −40 C, stopped by 'timestep too small' at 66 µs with reltol=5e-4 (185 s for the 66 µs of power-up and wait) |
-| converting cycle | about 27.6 s a cycle, about 1100 accepted points | run A of the README: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
-| converting cycle of the present design | 3400 to 3900 s for 143 µs, 14 µs of power-up and a 12-cycle wait and 129 converting cycles, so about 27 s a cycle | runs C of the README: eleven single conversions at tt, ss_cold and ff_hot, sharing eight cores |
+| converting cycle | about 27.6 s a cycle, about 1100 accepted points | run A, outside signoff, on the schematic of an earlier version: the sequence deck at tt, 27 C, with a 4-cycle wait and one temperature conversion (3557 s of analysis for 135 µs, run beside eight other simulations) |
+| converting cycle, single conversions of an earlier version | 3400 to 3900 s for 143 µs, 14 µs of power-up and a 12-cycle wait and 129 converting cycles, so about 27 s a cycle | runs C, outside signoff, on the schematic before integrator1 was drawn: eleven single conversions at tt, ss_cold and ff_hot, sharing eight cores |
 | converting cycle at reltol=1e-4, chgtol=1e-14, xtrtol=7 and a 50 ns step limit | 13.6 s a cycle: 582 accepted points, 3019 iterations, 4.5 ms an iteration, 28% of the steps rejected | the sequence deck with a 4-cycle wait outside signoff, five converting cycles (7 to 12 µs) at tt and 27 C; the same settings stop the sequence deck at 105.5 µs (27 C) and 68.5 µs (−40 C) |
 | one sequence (64 wait and 384 converting cycles) | about 3 h, estimated from the lines above | none complete |
 
@@ -50,8 +50,8 @@ The cost of a converting cycle is the device count times the accepted points tim
 | 7 | clock generator without the snapping delay stages (137 MOS, not in the project), reltol=1e-4 through power-up and the wait, then reltol=1e-3, chgtol=1e-15, xtrtol=7 and a 10 ns step limit, switched in the deck's control script | its clocks bench runs through at reltol=1e-3; a whole-circuit run converted 25 cycles at 9.2 s a cycle (460 accepted points, six runs sharing eight cores), but full sequences stopped with 'timestep too small' at 68.2 µs and 71.5 µs with two tunings of the delays, and chgtol=1e-14 or a step limit of 20 or 50 ns stopped within the first converting cycle |
 | 8 | the present clock generator (165 MOS, complementary networks on every line), settings of attempt 7 | 27 converting cycles at 14.5 s a cycle, then 'timestep too small' at 93.1 µs, 127 ns after a rising clk edge, where the φ2a delay node crosses its inverter's threshold |
 
-A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retry starts every OSDI device at the failed iterate, and the run never leaves the NaN that follows (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave"). Loose step control pays only when no step it takes can cross an event of the circuit unresolved. The blocks with source-driven phases meet that; the clock generator, whose events fall between the breakpoints of the sources, does not yet. Attempts 7 and 8 show that removing the regenerative snaps moves the stops to the plain threshold crossings of the RC delays, and that a run of a few tens of cycles at a loose setting proves nothing about a whole sequence. The sequence therefore keeps attempt 1's settings, and its rows stay in signoff/pending with the best figures of runs C of the README.
+A failed Newton attempt is fatal to a run of this kit's MOS in ngspice: the retry starts every OSDI device at the failed iterate, and the run never leaves the NaN that follows (doc/failures.md, "Looser time steps end in a NaN that the run cannot leave"). Loose step control pays only when no step it takes can cross an event of the circuit unresolved. The blocks with source-driven phases meet that; the clock generator, whose events fall between the breakpoints of the sources, does not yet. Attempts 7 and 8 show that removing the regenerative snaps moves the stops to the plain threshold crossings of the RC delays, and that a run of a few tens of cycles at a loose setting proves nothing about a whole sequence. The sequence therefore keeps attempt 1's settings, and its rows stay in signoff/pending.
 
 ## CI
 
-.ci/run prints its own duration. On a clean clone with an empty HOME, .ci/run of this design took 2250 s on 8 cores and ended SIGNOFF OPEN with 33 of 45 spec items passed. In the working tree, `signoff run signoff/tsmon.toml` took 2079 s on 8 cores and 172 minutes of CPU. The eight sequence runs, each stopped after 10 minutes, take 80 of those minutes, the model bench with its 33 runs and the planted pair-ratio fault, which runs them again, about 55, and the OTA, charge and comparator mismatch benches most of the rest. On a machine with two cores the same work needs about 90 minutes, with signoff/integrator1.toml and the unit tests on top. The longest runs that end in CI are the OpenROAD flow (about 3.6 minutes) and each model bench run (40 to 63 s); the eight sequence runs are the longest of all and are stopped at 10 minutes.
+.ci/run prints its own duration. On a clean clone with an empty HOME, .ci/run of this design took 1931 s on 8 cores (commit 2c6b546) and ended SIGNOFF OPEN with 33 of 45 spec items passed; its spec group took 1276 s. In the working tree, `signoff run signoff/tsmon.toml` of the same circuits took 2079 s on 8 cores and 172 minutes of CPU. The eight sequence runs, each stopped after 10 minutes, take 80 of those minutes, the model bench with its 33 runs and the planted pair-ratio fault, which runs them again, about 55, and the OTA, charge and comparator mismatch benches most of the rest. On a machine with two cores the same work needs about 90 minutes, with signoff/integrator1.toml and the unit tests on top. The longest runs that end in CI are the OpenROAD flow (about 3.6 minutes) and each model bench run (40 to 63 s); the eight sequence runs are the longest of all and are stopped at 10 minutes.

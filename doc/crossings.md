@@ -31,7 +31,7 @@ Each block's shortest bench ran once, outside CI, at the crossings of the specif
 | decision | ff_hot_low | none | tclk=3.0051e-07..1.6301e-05, level=2.3093e-06..1.32, tcmp=1.3029e-06..1.6304e-05, q1=3.0296e-18..4.8069e-18, q2=3.0799e-18..4.487e-18, qv=-9.5397e-18..2.6703e-18, idda=-4.118e-06, polarity_errors=0, decision_ns=3.58, kick_fc=0.0048069, kick_vcm_fc=0.0095397, idd_ua=4.118, cmp_glitches=0, failed_measures=0 |
 | decision | ss_passives_bcs | none | tclk=3.0051e-07..1.6301e-05, level=5.9069e-08..1.08, tcmp=1.3047e-06..1.6306e-05, q1=1.1009e-18..2.5019e-18, q2=1.1008e-18..2.376e-18, qv=-1.1905e-17..-1.4314e-18, idda=-2.7332e-06, polarity_errors=0, decision_ns=5.99, kick_fc=0.0025019, kick_vcm_fc=0.011905, idd_ua=2.7332, cmp_glitches=0, failed_measures=0 |
 | decision | ff_passives_wcs | none | tclk=3.0051e-07..1.6301e-05, level=2.3932e-06..1.32, tcmp=1.3037e-06..1.6305e-05, q1=1.5547e-18..2.9939e-18, q2=1.7691e-18..2.7125e-18, qv=-1.3394e-17..-8.4579e-19, idda=-3.4861e-06, polarity_errors=0, decision_ns=4.29, kick_fc=0.0029939, kick_vcm_fc=0.013394, idd_ua=3.4861, cmp_glitches=0, failed_measures=0 |
-| clocks | ss_cold_high | row clocks_az_gap_max, missed on the schematic: 13.3173 ns (at most 10) at ss_cold_high | points_per_cycle=1092.2, tclk=1.501e-06..8.501e-06, xrun=2.8998e-09..1.08, xrst=2.262e-09..1.08, xbs=2.2462e-09..1.08, xm1=2.2463e-09..1.08, xm0=2.2452e-09..1.08, xclk=3.5486e-09..1.08, xline=-6.4455e-10..3.6, xswap=2.2464e-09..1.08, idda=-3.928e-06, iddl=-3.6153e-06, gap_ns=26.951, lead_ns=8.923, ci_delay_ns=164.94, ci_delay_min_ns=164.92, ci_delay_max_ns=166.8, az_gap_min_ns=11.423, az_gap_max_ns=13.317, cmp_clk_ns=1.7055, ph2s_fall_ns=4.6906, ph1a_fall_ns=6.6345, cmp_clk_fall_ns=1.6728, idd_ua=3.928, iddl_ua=3.6153, level_errors=0, missing_edges=0 |
-| clocks | ff_hot_low | none | points_per_cycle=1007.8, tclk=1.501e-06..8.501e-06, xrun=3.6959e-06..1.32, xrst=4.5011e-06..1.32, xbs=4.5761e-06..1.32, xm1=4.5904e-06..1.32, xm0=4.5845e-06..1.32, xclk=-3.5966e-08..1.32, xline=-4.3009e-06..3, xswap=4.5904e-06..1.32, idda=-2.3942e-06, iddl=-1.9358e-05, gap_ns=16.28, lead_ns=5.1398, ci_delay_ns=106.77, ci_delay_min_ns=106.77, ci_delay_max_ns=108.69, az_gap_min_ns=5.1398, az_gap_max_ns=6.0261, cmp_clk_ns=0.78072, ph2s_fall_ns=4.1105, ph1a_fall_ns=3.5056, cmp_clk_fall_ns=0.15783, idd_ua=2.3942, iddl_ua=19.358, level_errors=0, missing_edges=0 |
-| clocks | ss_passives_bcs | none | points_per_cycle=1033.9, tclk=1.501e-06..8.501e-06, xrun=2.8989e-09..1.08, xrst=2.262e-09..1.08, xbs=2.2462e-09..1.08, xm1=2.2464e-09..1.08, xm0=2.2453e-09..1.08, xclk=3.5486e-09..1.08, xline=-7.0392e-10..3, xswap=2.2464e-09..1.08, idda=-2.5685e-06, iddl=-3.1584e-06, gap_ns=18.455, lead_ns=5.9645, ci_delay_ns=113.67, ci_delay_min_ns=113.62, ci_delay_max_ns=115.44, az_gap_min_ns=6.7643, az_gap_max_ns=8.1959, cmp_clk_ns=1.4678, ph2s_fall_ns=4.3422, ph1a_fall_ns=5.8365, cmp_clk_fall_ns=1.0241, idd_ua=2.5685, iddl_ua=3.1584, level_errors=0, missing_edges=0 |
-| clocks | ff_passives_wcs | none | points_per_cycle=1036.2, tclk=1.501e-06..8.501e-06, xrun=3.7095e-06..1.32, xrst=4.5036e-06..1.32, xbs=4.5763e-06..1.32, xm1=4.5904e-06..1.32, xm0=4.5846e-06..1.32, xclk=-3.0619e-08..1.32, xline=-8.2097e-07..3.6, xswap=4.5904e-06..1.32, idda=-3.2636e-06, iddl=-2.714e-05, gap_ns=25.454, lead_ns=8.3432, ci_delay_ns=157.29, ci_delay_min_ns=157.29, ci_delay_max_ns=159.13, az_gap_min_ns=8.4092, az_gap_max_ns=9.7197, cmp_clk_ns=0.85004, ph2s_fall_ns=3.9912, ph1a_fall_ns=3.6842, cmp_clk_fall_ns=0.69693, idd_ua=3.2636, iddl_ua=27.14, level_errors=0, missing_edges=0 |
+| clocks | ss_cold_high | row clocks_az_gap_max, missed on the schematic: 13.3173 ns (at most 10) at ss_cold_high | points_per_cycle=1092.2, tclk=1.501e-06..8.501e-06, xrun=2.8998e-09..1.08, xrst=2.262e-09..1.08, xbs=2.2462e-09..1.08, xm1=2.2463e-09..1.08, xm0=2.2452e-09..1.08, xclk=3.5486e-09..1.08, xline=-6.4455e-10..3.6, xswap=2.2464e-09..1.08, idda=-3.928e-06, iddl=-3.6153e-06, gap_ns=26.951, advance_ns=8.923, ci_delay_ns=164.94, ci_delay_min_ns=164.92, ci_delay_max_ns=166.8, az_gap_min_ns=11.423, az_gap_max_ns=13.317, cmp_clk_ns=1.7055, ph2s_fall_ns=4.6906, ph1a_fall_ns=6.6345, cmp_clk_fall_ns=1.6728, idd_ua=3.928, iddl_ua=3.6153, level_errors=0, missing_edges=0 |
+| clocks | ff_hot_low | none | points_per_cycle=1007.8, tclk=1.501e-06..8.501e-06, xrun=3.6959e-06..1.32, xrst=4.5011e-06..1.32, xbs=4.5761e-06..1.32, xm1=4.5904e-06..1.32, xm0=4.5845e-06..1.32, xclk=-3.5966e-08..1.32, xline=-4.3009e-06..3, xswap=4.5904e-06..1.32, idda=-2.3942e-06, iddl=-1.9358e-05, gap_ns=16.28, advance_ns=5.1398, ci_delay_ns=106.77, ci_delay_min_ns=106.77, ci_delay_max_ns=108.69, az_gap_min_ns=5.1398, az_gap_max_ns=6.0261, cmp_clk_ns=0.78072, ph2s_fall_ns=4.1105, ph1a_fall_ns=3.5056, cmp_clk_fall_ns=0.15783, idd_ua=2.3942, iddl_ua=19.358, level_errors=0, missing_edges=0 |
+| clocks | ss_passives_bcs | none | points_per_cycle=1033.9, tclk=1.501e-06..8.501e-06, xrun=2.8989e-09..1.08, xrst=2.262e-09..1.08, xbs=2.2462e-09..1.08, xm1=2.2464e-09..1.08, xm0=2.2453e-09..1.08, xclk=3.5486e-09..1.08, xline=-7.0392e-10..3, xswap=2.2464e-09..1.08, idda=-2.5685e-06, iddl=-3.1584e-06, gap_ns=18.455, advance_ns=5.9645, ci_delay_ns=113.67, ci_delay_min_ns=113.62, ci_delay_max_ns=115.44, az_gap_min_ns=6.7643, az_gap_max_ns=8.1959, cmp_clk_ns=1.4678, ph2s_fall_ns=4.3422, ph1a_fall_ns=5.8365, cmp_clk_fall_ns=1.0241, idd_ua=2.5685, iddl_ua=3.1584, level_errors=0, missing_edges=0 |
+| clocks | ff_passives_wcs | none | points_per_cycle=1036.2, tclk=1.501e-06..8.501e-06, xrun=3.7095e-06..1.32, xrst=4.5036e-06..1.32, xbs=4.5763e-06..1.32, xm1=4.5904e-06..1.32, xm0=4.5846e-06..1.32, xclk=-3.0619e-08..1.32, xline=-8.2097e-07..3.6, xswap=4.5904e-06..1.32, idda=-3.2636e-06, iddl=-2.714e-05, gap_ns=25.454, advance_ns=8.3432, ci_delay_ns=157.29, ci_delay_min_ns=157.29, ci_delay_max_ns=159.13, az_gap_min_ns=8.4092, az_gap_max_ns=9.7197, cmp_clk_ns=0.85004, ph2s_fall_ns=3.9912, ph1a_fall_ns=3.6842, cmp_clk_fall_ns=0.69693, idd_ua=3.2636, iddl_ua=27.14, level_errors=0, missing_edges=0 |

@@ -217,6 +217,11 @@ This OpenROAD has no corner option on its worst-slack report. flow/run_flow.py s
 ### A wrong clock name passed the flow
 A wrong clock port name in the constraints ran through the whole stock flow with no error and left an infinite slack. flow/run_flow.py now fails on an infinite slack and on any warning of the timer or of check_setup.
 
+## Tests
+
+### The unit tests stopped at collection on a fresh machine
+tools/datasheet.py imported matplotlib when loaded, and tests/test_datasheet.py loads it for the area count, but .ci/run does not install matplotlib, because the curves are drawn outside CI. matplotlib is now imported only by the functions that draw the curves.
+
 ## Model bench
 
 ### Supply reading 1.2% off over temperature
